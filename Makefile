@@ -7,28 +7,32 @@ MAGIC := magic -dnull -noconsole -rcfile $(MAGIC_RC)
 CELLS := mirror_n mirror_p
 LIBRARY := $(wildcard lib/ardmesh/*.tcl)
 
-.PHONY: all build signoff klayout-lvs datasheet test clean
+.PHONY: all build views signoff klayout-lvs datasheet test clean
 .DELETE_ON_ERROR:
 
 all: build signoff klayout-lvs datasheet
 
 # BUILD
-build: $(CELLS:%=build/gds/%.gds) $(CELLS:%=build/netlist/%.spice)
+# Each step of make is timed into build/step_times.txt, which CI prints.
+build:
+	@tools/timed.sh build $(MAKE) --no-print-directory views
+
+views: $(CELLS:%=build/gds/%.gds) $(CELLS:%=build/netlist/%.spice)
 
 build/gds/%.gds: cells/%.tcl $(LIBRARY) tools/magic_run.tcl
 	@mkdir -p build/log
 	MAGIC_SCRIPT=$< $(MAGIC) tools/magic_run.tcl < /dev/null > build/log/$*.magic.log 2>&1 || { tail -20 build/log/$*.magic.log; exit 1; }
 	@test -s $@
 
-build/netlist/%.spice: xschem/%.sch tools/netlist.sh
+build/netlist/%.spice: xschem/%.sch xschem/xschemrc tools/netlist.sh
 	tools/netlist.sh $*
 
 # SIGN-OFF
 signoff:
-	signoff run signoff/opamp.toml
+	@tools/timed.sh signoff signoff run signoff/opamp.toml
 
 klayout-lvs: build
-	@for cell in $(CELLS); do tools/klayout_lvs.sh $$cell || exit 1; done
+	@tools/timed.sh klayout-lvs sh -c 'for cell in $(CELLS); do tools/klayout_lvs.sh $$cell || exit 1; done'
 
 datasheet:
 	@echo "datasheet: nothing to build yet, the CACE datasheet and the grader are on signoff/pending"
@@ -36,7 +40,7 @@ datasheet:
 # TESTS
 test:
 	@mkdir -p build/test
-	MAGIC_SCRIPT=tests/all.tcl $(MAGIC) tools/magic_run.tcl < /dev/null
+	@MAGIC_SCRIPT=tests/all.tcl tools/timed.sh test $(MAGIC) tools/magic_run.tcl < /dev/null
 
 clean:
 	rm -rf build

@@ -1,0 +1,52 @@
+# Primitives and their stand-alone cells
+
+## Device row
+
+`ardmesh::device_row` draws one row of fingers of one device type. The pattern has one letter a finger, and `D` is a dummy. Strip k is the shared diffusion left of finger k. A run of one device's fingers must be even, so that its drains are shared inside the run and the run starts and ends on its source. Devices that meet share that source strip, so they must have the same source net. A dummy takes the source net of its neighbours and its gate goes to the off rail, so it is a real device on real nets.
+
+Every finger's gate rises on poly to its own contact above the row, and a Metal1 riser takes it to the Metal2 track of its gate net. Every strip drops on a Metal1 riser to the Metal2 track of its net below the row. A net that is both a gate and a diffusion net, such as a diode-connected mirror input or the source net of a row whose dummies are gated to it, is joined by a Metal1 riser past the right end of the row.
+
+| Geometry | Value | Rule |
+| --- | --- | --- |
+| Strip between gates | 0.38 um | Cnt.a + 2 Cnt.f |
+| Strip at a row end | 0.34 um | Cnt.c + Cnt.a + Cnt.f |
+| Gate contact above the diffusion | 0.30 um | above Cnt.e, so that the gate pad's Metal1 clears the strips' Metal1 by M1.b |
+| Metal2 track width and pitch | 0.30 um and 0.60 um | under the 0.39 um width of M2.e |
+| Smallest finger width | 0.30 um | Cnt.a + 2 Cnt.c, a contacted finger |
+| Smallest length | 0.13 um | Gat.a |
+
+## Mirror in one row
+
+`ardmesh::mirror_row` takes devices of one gate and one source net with an even finger count each. It works in units of two fingers that share a drain. When at most one device has an odd number of units, the row is mirror-symmetric about its centre and every centroid falls on the centre.
+
+The op-amp's NMOS mirror, M8 : M5 : M7 = 2 : 4 : 14 fingers, is 1 : 2 : 7 units. Two devices have an odd count there, and no row of ten units puts all three centroids on one point, because the single M8 unit would have to sit at unit 4.5. The generator then searches for the fewest single dummy fingers between units that bring the centroids together, and takes the most symmetric of those rows. For 2 : 4 : 14 it finds three, in the pattern `DCCCCBBCCCCAADDCCBBDCCCCD` with A = M8, B = M5 and C = M7. The search is bounded at 12 units and 4 inner dummies, and a ratio it cannot place is refused.
+
+Two devices of one unit each, such as M3 : M4 = 2 : 2, can never share a centroid in one row, so the generator refuses 2 : 2. The PMOS load mirror is drawn as 4 : 4 fingers of half the width instead, `DAABBBBAAD`, which keeps W = 8 um a side.
+
+## Guard ring
+
+`ardmesh::guard_ring` draws a closed ptap ring (psd, to VSS) or an ntap ring (nsd in NWell, to VDD) around a clear box. The contact strip runs the whole length of every side, through the corners, so no tie Activ lies more than a contact pitch from a contact (LU.d1 allows 6 um). Its Metal1 is 0.30 um wide, which stays under the 0.3 um width of M1.e. An ntap ring's NWell covers the ring with NW.e to spare and the whole box inside it.
+
+## Stand-alone cells
+
+`ardmesh::enclose` puts a primitive at the origin of a new top cell inside a ring of its type, 0.6 um clear of the primitive's bounding box. The tie net's tracks run out over the ring's left side and drop to its Metal1. The other tracks are labelled as ports on Metal2, and the tie net on the ring's Metal1.
+
+| Cell | Ports | Devices | Fingers | Finger W / L |
+| --- | --- | --- | --- | --- |
+| mirror_n | IBIAS, TAIL, OUT, VSS | M8 (diode), M5, M7, 5 dummies | 2 : 4 : 14, dummies 1 each | 5 um / 0.3 um |
+| mirror_p | N1, N2, VDD | M3 (diode), M4, 2 dummies | 4 : 4, dummies 1 each | 2 um / 1 um |
+
+The widths and lengths are provisional until the sizing study sets them.
+
+## Results
+
+These figures come from `make` on this machine, with `signoff run signoff/opamp.toml` and `make klayout-lvs`.
+
+| Cell | DRC | LVS (signoff) | KLayout LVS | Area | Wiring capacitance |
+| --- | --- | --- | --- | --- | --- |
+| mirror_n | no violation | 8 devices and 4 ports match | matched | 239.32 um² | 33.92 fF |
+| mirror_p | no violation | 4 devices and 3 ports match | matched | 148.71 um² | 16.82 fF |
+
+## The kit's KLayout LVS and dummies
+
+In our runs the kit's deck, in deep mode, purges devices whose terminals all sit on one net, judged in the cell where the device is drawn, on the layout side only. Our dummies are drawn in the row cell and reach their body only through the ring cell, so they are kept and matched against the dummies in the schematic, merged by total width. In a flattened layout, or in the deck's flat mode, the same dummies are purged and a schematic that lists them fails. A cell that draws dummies and their tie in one cell would have to drop them from its schematic, so we keep rows and rings in separate cells.
