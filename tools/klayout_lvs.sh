@@ -1,13 +1,7 @@
 #!/usr/bin/env bash
 set -euo pipefail
 
-if [ $# -ne 1 ]; then
-    echo "usage: $0 CELL" >&2
-    exit 2
-fi
-
-cell=$1
-root=$(cd "$(dirname "${BASH_SOURCE[0]}")/.." && pwd)
+source "$(dirname "${BASH_SOURCE[0]}")/cell.sh"
 layout=$root/build/gds/$cell.gds
 netlist=$root/build/netlist/$cell.spice
 run_dir=$root/build/klayout_lvs/$cell

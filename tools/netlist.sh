@@ -1,13 +1,7 @@
 #!/usr/bin/env bash
 set -euo pipefail
 
-if [ $# -ne 1 ]; then
-    echo "usage: $0 CELL" >&2
-    exit 2
-fi
-
-cell=$1
-root=$(cd "$(dirname "${BASH_SOURCE[0]}")/.." && pwd)
+source "$(dirname "${BASH_SOURCE[0]}")/cell.sh"
 schematic=$root/xschem/$cell.sch
 out_dir=$root/build/netlist
 netlist=$out_dir/$cell.spice
