@@ -4,7 +4,7 @@ export PDK := ihp-sg13g2
 
 MAGIC_RC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 MAGIC := magic -dnull -noconsole -rcfile $(MAGIC_RC)
-CELLS := mirror_n mirror_p
+CELLS := mirror_n mirror_p mirror_n_small mirror_p_long
 LIBRARY := $(wildcard lib/ardmesh/*.tcl)
 
 .PHONY: all build views signoff klayout-lvs datasheet test clean

@@ -14,3 +14,13 @@ test cells-mirror-p {mirror_p holds M3 and M4 on one centroid, and two dummies} 
     set groups [cell_row mirror_p]
     list [centroids_agree $groups] [llength [dict get $groups dummy]] [dict size $groups]
 } -result {1 2 3}
+
+test cells-mirror-n-small {mirror_n_small at the shortest length keeps one centroid} -body {
+    set groups [cell_row mirror_n_small]
+    list [centroids_agree $groups] [llength [dict get $groups dummy]] [dict size $groups]
+} -result {1 5 4}
+
+test cells-mirror-p-long {mirror_p_long keeps one centroid} -body {
+    set groups [cell_row mirror_p_long]
+    list [centroids_agree $groups] [llength [dict get $groups dummy]] [dict size $groups]
+} -result {1 2 3}

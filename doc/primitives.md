@@ -35,8 +35,10 @@ Two devices of one unit each, such as M3 : M4 = 2 : 2, can never share a centroi
 | --- | --- | --- | --- | --- |
 | mirror_n | IBIAS, TAIL, OUT, VSS | M8 (diode), M5, M7, 5 dummies | 2 : 4 : 14, dummies 1 each | 5 um / 0.3 um |
 | mirror_p | N1, N2, VDD | M3 (diode), M4, 2 dummies | 4 : 4, dummies 1 each | 2 um / 1 um |
+| mirror_n_small | IBIAS, TAIL, OUT, VSS | as mirror_n | as mirror_n | 1 um / 0.13 um |
+| mirror_p_long | N1, N2, VDD | as mirror_p | as mirror_p | 4 um / 2 um |
 
-The widths and lengths are provisional until the sizing study sets them.
+The widths and lengths of mirror_n and mirror_p are the op-amp's provisional sizes until the sizing study sets them. mirror_n_small and mirror_p_long prove the same primitives at one more size each, at the shortest length and at a long one.
 
 ## Results
 
@@ -46,6 +48,8 @@ These figures come from `make` on this machine, with `signoff run signoff/opamp.
 | --- | --- | --- | --- | --- | --- |
 | mirror_n | no violation | 8 devices and 4 ports match | matched | 239.32 um² | 33.92 fF |
 | mirror_p | no violation | 4 devices and 3 ports match | matched | 148.71 um² | 16.82 fF |
+| mirror_n_small | no violation | 8 devices and 4 ports match | matched | 122.87 um² | 20.83 fF |
+| mirror_p_long | no violation | 4 devices and 3 ports match | matched | 285.41 um² | 29.41 fF |
 
 ## The kit's KLayout LVS and dummies
 
