@@ -37,7 +37,7 @@ print slew_fall_vus
 * SETTLING TO 1 MV
 * Settling later than 600 ns leaves under 400 ns of the high level to show that OUT stays, so the run fails.
 let distance = abs(v(out) - level_high)
-meas tran time_settled when distance=1m fall=last
+meas tran time_settled when distance=1m fall=last from=20n to=1020n
 let settle_ns = (time_settled - 20n)*1e9
 if settle_ns > 600
   echo "Error: OUT is still more than 1 mV from its final value 600 ns after the rising edge"

@@ -241,6 +241,10 @@ test bench-step-slew-swapped {a faster falling edge reads as the falling slew} -
         [bench::near [bench::figure $values settle_ns] 31.32 0.3]
 } -result {ok ok ok}
 
+test bench-step-settle-glitch {OUT coming back into the band on the falling edge is not read as settling} -body {
+    bench::near [bench::figure [bench::run step glitch] settle_ns] 22.03 0.3
+} -result ok
+
 test bench-step-settle-ringing {settling is taken where the ringing last leaves the 1 mV band} -body {
     bench::near [bench::figure [bench::run step ringing] settle_ns] 42.76 0.2
 } -result ok

@@ -41,6 +41,7 @@ The dcsweep bench sets `reltol=1e-6` for its sweep. The gain comes from steps of
 | `bench_three_pole` | a margin of −36.58°, which a wrapped phase would read as 323° |
 | `bench_slew` | rising and falling slew rates of 20 and 10 V/µs and the reverse, settling after slewing, and linear settling just inside and just outside the 600 ns the bench can judge |
 | `bench_ringing` | settling taken where a ringing output last leaves the 1 mV band |
+| `bench_glitch` | settling read within the high level only, when OUT comes back into the band for a moment on the falling edge |
 | `bench_swing` | band edges 0.5 mV inside and outside the sweep points at 0.2 V and 1.0 V (0.799 V against 0.801 V), a gain hump near either rail that lies within 6 dB but apart from the band, and a band that reaches the end of the sweep |
 | `bench_offset` | offsets of 4.99 mV and 5.01 mV of both signs |
 
