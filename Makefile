@@ -6,6 +6,7 @@ MAGIC_RC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 MAGIC := magic -dnull -noconsole -rcfile $(MAGIC_RC)
 CELLS := mirror_n mirror_p mirror_n_small mirror_p_long
 LIBRARY := $(wildcard lib/ardmesh/*.tcl)
+NETLISTS := $(CELLS) opamp
 
 .PHONY: all build views signoff klayout-lvs datasheet test clean
 .DELETE_ON_ERROR:
@@ -17,7 +18,7 @@ all: build signoff klayout-lvs datasheet
 build:
 	@tools/timed.sh build $(MAKE) --no-print-directory views
 
-views: $(CELLS:%=build/gds/%.gds) $(CELLS:%=build/netlist/%.spice)
+views: $(CELLS:%=build/gds/%.gds) $(NETLISTS:%=build/netlist/%.spice)
 
 build/gds/%.gds: cells/%.tcl $(LIBRARY) tools/magic_run.tcl
 	@mkdir -p build/log
