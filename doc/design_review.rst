@@ -21,13 +21,13 @@ First review
      - ac bench at every corner, with M6 at M4's current density and M3/M4 at L = 2 um
      - high
      - A triode sg13_lv_pmos Rz on the n2 side of Cc at about 2/gm6, M3/M4 at L = 1 um, a phase margin budget per corner in the sizing study
-     - Not built yet. The ac bench and the sizing study are pending (``release1:bench:ac``, ``release1:study:sizing``).
+     - The ac bench on the schematic at the three corners, 59.2 degrees at worst (fast), with the phase-margin budget in ``doc/sizing.md``. Rz is a kit rhigh resistor rather than a triode PMOS, as the review of the cascoded first stage requires (its finding 13). The layout is pending (``opamp:spec:*``).
    * - 2
      - Output swing fails at the slow corner with M6 at M4's current density
      - dcsweep bench at mos_ss, 1.08 V, 125 C
      - high
      - M6 and M7 in weak inversion at short L, no density tie between M6 and M4, gain from the first stage, each rail budgeted from gds tables at 125 C
-     - Not built yet. The dcsweep bench and the sizing study are pending (``release1:bench:dcsweep``, ``release1:study:sizing``).
+     - The dcsweep bench on the schematic, 0.843 V at worst (slow), and each rail budgeted from the gds tables at 125 C in ``doc/sizing.md``. The layout is pending (``opamp:spec:*``).
    * - 3
      - A fault's rebuild runs the whole flow, sign-off included
      - The Miller-cap fault, whose build was ``make``
@@ -45,13 +45,13 @@ First review
      - The Miller-cap fault, about 350 degrees read from a wrapped phase
      - medium
      - pm_deg is 180 degrees plus the continuous phase at the crossing, with a test on a two-pole model below 0 degrees
-     - Not built yet (``release1:bench:ac``).
+     - Tests ``bench-ac-margin-45`` and ``bench-ac-margin-negative`` in ``tests/benches.test`` (``benches/README.md``). The Miller-cap fault is pending (``release1:fault:miller_cap_removed``).
    * - 6
      - UGF at the slow corner lands marginal
      - ac bench at the slow corner with gm1 = 60 uS and Cc at cap_wcs
      - medium
      - gm1 of at least 66 uS at the slow corner
-     - Not built yet (``release1:study:sizing``).
+     - The ac bench on the schematic at the slow corner, 18.8 MHz, with gm1 in the budget of ``doc/sizing.md``.
    * - 7
      - Odd mirror ratios and row ends cannot be drawn as planned
      - ``mirror_row`` for 1 : 2 : 7 fingers, and ``diff_pair`` with one finger a letter
@@ -75,7 +75,7 @@ First review
      - step bench at the slow corner, tau = Cc/gm1 near 9 ns
      - low
      - None to the design. It is a stretch row, measured and printed as a miss.
-     - Not built yet (``release1:bench:step``).
+     - The step bench at the three corners, 55.0 ns at the slow corner, printed by signoff as a stretch miss (``doc/sizing.md``).
 
 Second review
 -------------
@@ -97,13 +97,13 @@ The second review read the plan and the specification and simulated nothing. We 
      - Wrong at the sign-off corners. M6 runs in weak inversion, so Vsg6 is 0.40 V rather than the 0.49 V the case assumed, and the slow corner is hot. A 6 um / 0.5 um Rz keeps at least 0.29 V of overdrive and Rz gm6 stays between 1.40 and 2.80. The mechanism is real at the slow-cold crossing, which is no sign-off corner. There the 0.5 um Rz rises to 12 kOhm, 4.4 times its typical value, and a minimum-length Rz reaches 57 kOhm.
      - medium, at the crossing only
      - Rz at L of 0.5 um or more, and phase margin checked at mos_ss, 1.08 V, -40 C
-     - Not built yet. Listed under ``release1:study:sizing`` and ``release1:study:crossings``.
+     - Rz is now a kit rhigh resistor, 0.5 um by 2 um, so the PMOS overdrive no longer sets it. The phase margin at mos_ss, 1.08 V, -40 C is part of the crossings run, still pending (``release1:study:crossings``).
    * - S2
      - Bias mirror mismatch can break binding rows, but only offset is run under mismatch
      - The sigma holds. The provisional mirror (finger 5 um / 0.3 um) gives 6.8 % sigma in I(M5)/I(M8) at typical and 8.3 % at fast, where it is worst. L = 1 um halves it. The runs also show a larger systematic error. With M8's drain at 0.28 V and M7's at 0.6 V, I(M7)/I(M8) is 10.4 instead of 7.
      - high
      - A bound on the M8 gate area, ac and step over mismatch at the slow and fast corners, and the sink ratio set for the real output level
-     - Not built yet. Listed under ``release1:study:sizing``.
+     - The ac and step runs over 30 mismatch samples at slow and fast are in ``doc/sizing.md``. They cross the power, phase margin and falling slew limits in some samples, so the case still holds and stays listed under ``release1:study:sizing``. M7 now takes its current from a reference M7R held by a follower loop, but the reference's drain sits 0.09 to 0.30 V below OUT at the sign-off corners, so I(M7)/IBIAS runs 6 % low at slow and 11 % high at fast against typical (the op bench in ``study/sizing/results/opamp``).
    * - S3
      - No command runs our own rule checks on the built op-amp layout
      - Holds for the plan. ``make`` runs build, signoff, klayout-lvs and datasheet, and none of them runs our own LU.b or wide-line spacing check.

@@ -10,3 +10,19 @@ test schematic-opamp-current {the committed opamp.sch is what its generator writ
     close $channel
     expr {$written eq $committed}
 } -result 1
+
+test schematic-op-bench-devices {every device that the op bench probes is in the op-amp's device list} -body {
+    source [file join $root xschem opamp_devices.tcl]
+    set names [lmap device $devices {lindex $device 0}]
+    set channel [open [file join $root benches op.sp]]
+    set deck [read $channel]
+    close $channel
+    set probed [regexp -all -inline {@n\.xdut\.xm(\w+)\.n} $deck]
+    set missing {}
+    foreach {match name} $probed {
+        if {[string toupper $name] ni $names} {
+            lappend missing $name
+        }
+    }
+    list [expr {[llength $probed] / 2}] $missing
+} -result {5 {}}

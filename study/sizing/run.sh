@@ -11,7 +11,7 @@ rm -f "$out"/*.txt
 
 # BENCHES AT THE THREE CORNERS
 for corner in typical slow fast; do
-    for bench in ac step dcsweep offset; do
+    for bench in ac step dcsweep offset op; do
         echo "signoff sim $config $bench --schematic --corner $corner" > "$out/${bench}_$corner.txt"
         # A row that misses makes signoff exit non-zero, and its lines still go to the file
         signoff sim "$config" "$bench" --schematic --corner "$corner" >> "$out/${bench}_$corner.txt" 2>&1 || true
