@@ -9,12 +9,12 @@ set devices {
     {MB2 nmos {vcp nb VSS VSS} 8u 16u 2}
     {MLNB nmos {ls nb VSS VSS} 8u 16u 2}
     {MFB nmos {vn7 nb VSS VSS} 8u 16u 2}
-    {M1 nmos {fb INP tail VSS} 8u 0.5u 4}
-    {M2 nmos {fa INN tail VSS} 8u 0.5u 4}
+    {M1 nmos {fb INP tail VSS} 8u 0.5u 8}
+    {M2 nmos {fa INN tail VSS} 8u 0.5u 8}
     {M9C nmos {d3 IBIAS s9 VSS} 4u 0.5u 2}
     {M10C nmos {o1 IBIAS s10 VSS} 4u 0.5u 2}
-    {M9 nmos {s9 d3 VSS VSS} 2u 1u 2}
-    {M10 nmos {s10 d3 VSS VSS} 2u 1u 2}
+    {M9 nmos {s9 d3 VSS VSS} 2u 1u 4}
+    {M10 nmos {s10 d3 VSS VSS} 2u 1u 4}
     {MLN nmos {VDD o1 ls VSS} 16u 0.3u 4}
     {M7 nmos {OUT vn7 VSS VSS} 42u 0.3u 14}
     {M7R nmos {zt vn7 VSS VSS} 6u 0.3u 2}
@@ -29,16 +29,16 @@ set devices {
     {MLP pmos {VSS ls g6 g6} 16u 0.3u 4}
     {MP7 pmos {zt vbp VDD VDD} 5u 1u 2}
     {M6 pmos {OUT g6 VDD VDD} 40u 0.13u 10}
-    {MD1 nmos {tail VSS tail VSS} 2u 0.5u 1}
-    {MD2 nmos {tail VSS tail VSS} 2u 0.5u 1}
-    {MD3 nmos {tail VSS tail VSS} 2u 0.5u 1}
-    {MD4 nmos {tail VSS tail VSS} 2u 0.5u 1}
+    {MD1 nmos {tail VSS tail VSS} 1u 0.5u 1}
+    {MD2 nmos {tail VSS tail VSS} 1u 0.5u 1}
+    {MD3 nmos {tail VSS tail VSS} 1u 0.5u 1}
+    {MD4 nmos {tail VSS tail VSS} 1u 0.5u 1}
     {MD5 nmos {VSS VSS VSS VSS} 4u 2u 1}
     {MD6 nmos {VSS VSS VSS VSS} 4u 2u 1}
     {MD7 nmos {VSS VSS VSS VSS} 3u 0.3u 1}
     {MD8 nmos {VSS VSS VSS VSS} 3u 0.3u 1}
-    {MD9 nmos {VSS VSS VSS VSS} 1u 1u 1}
-    {MD10 nmos {VSS VSS VSS VSS} 1u 1u 1}
+    {MD9 nmos {VSS VSS VSS VSS} 0.5u 1u 1}
+    {MD10 nmos {VSS VSS VSS VSS} 0.5u 1u 1}
     {MD11 pmos {VDD VDD VDD VDD} 2u 1u 1}
     {MD12 pmos {VDD VDD VDD VDD} 2u 1u 1}
 }
