@@ -8,14 +8,14 @@ On a fresh machine of the project's kind, from a clone:
 
 ```
 make          # builds every layout and netlist, signs off, runs the kit's KLayout LVS, writes the datasheet
-make test     # our own tests of the primitives
+make test     # our own tests of the primitives, the benches' measurements, the tables and the sizing script
 ```
 
 `.ci/run` does the same from nothing. It installs the Debian packages, runs `make test` and `make`, and prints `signoff/pending` and the time of each step.
 
 ## Sign-off
 
-The project is judged by the machine's `signoff` command (`signoff help`). `make signoff` runs `signoff run signoff/opamp.toml`, which checks DRC with the kit's KLayout deck, LVS with Magic and netgen, the parasitic extraction and, once the benches exist, every row of the specification at three corners. Only a last line of `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that everything that failed is on `signoff/pending`.
+The project is judged by the machine's `signoff` command (`signoff help`). `make signoff` runs `signoff run signoff/opamp.toml`, which checks DRC with the kit's KLayout deck, LVS with Magic and netgen, the parasitic extraction and every row of the specification at three corners with the benches in `benches/`. Until the op-amp is laid out, its rows are held on the schematic. Only a last line of `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that everything that failed is on `signoff/pending`.
 
 The specification is `signoff/opamp.limits.toml`, a locked file that we copy unchanged and never edit.
 
@@ -41,7 +41,9 @@ The EDA tools come with the machine's image and are newer than Debian's packages
 | --- | --- |
 | `lib/ardmesh` | the Tcl package, loaded with `package require ardmesh` inside Magic |
 | `cells` | one Magic script for each cell, which writes `build/mag` and `build/gds` |
-| `xschem` | one schematic for each cell, netlisted into `build/netlist` |
+| `xschem` | one schematic for each cell, netlisted into `build/netlist`, and the op-amp's schematic generator |
+| `benches` | the ngspice benches that signoff runs on the op-amp |
+| `study` | the gm/Id tables, the sizing study and its runs, and the review decks |
 | `signoff` | the sign-off configuration, the locked limits and the pending list |
 | `tests` | tcltest cases, run by `make test` |
 | `tools` | the netlister, the KLayout LVS run and the Magic script runner |
@@ -60,3 +62,7 @@ The EDA tools come with the machine's image and are newer than Debian's packages
 Sizes are in microns on the 5 nm grid. A size off the grid or under its rule, an odd finger count, a ratio that cannot sit on a common centroid or an unknown device type is refused with a message, and nothing is drawn. Each procedure returns a dict of its size, its bounding box and its terminal boxes. The rule values the generators use are in `lib/ardmesh/rules.tcl`, each under its name in the kit's DRC rule values.
 
 Notes on the mirror arrangement and the cells are in `doc/primitives.md`.
+
+## The op-amp
+
+The op-amp is drawn in `xschem/opamp.sch` and sized from gm/Id tables. `doc/opamp.md` describes the circuit, `doc/sizing.md` holds its sizes, budget and simulated figures at the three corners, and `doc/sizing_attempts.md` the attempts that led to it. While designing we run a bench on the schematic with `signoff sim signoff/opamp.toml BENCH --schematic --corner CORNER`, and `study/sizing/run.sh` runs all of them and keeps their output.
