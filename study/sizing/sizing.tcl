@@ -51,6 +51,13 @@ proc sizing::fixed {value digits} {
     return $text
 }
 
+proc sizing::series {items} {
+    if {[llength $items] < 2} {
+        return [join $items]
+    }
+    return "[join [lrange $items 0 end-1] {, }] and [lindex $items end]"
+}
+
 proc sizing::percent {fraction} {
     return "[fixed [expr {100 * $fraction}] 1]%"
 }
@@ -75,8 +82,8 @@ proc sizing::erf {x} {
 }
 
 # LIMITS FILE
-# A small reader for the TOML the limits file uses: tables of arrays, strings, numbers, booleans and
-# one-level inline tables. Anything else is refused.
+# A small reader for the TOML that the limits file uses, with tables of arrays, strings, numbers, booleans
+# and one-level inline tables. Anything else is refused.
 proc sizing::toml_value {text where} {
     variable number
     set text [string trim $text]
@@ -395,7 +402,7 @@ namespace eval sizing {
     variable roles {
         MNC8 {IBIAS diode stacked on M8, its gate biases M9C, M10C and MB1C}
         M8 {reference diode, gate nb}
-        M5 {tail, 4 fingers to M8's 2}
+        M5 {tail, mirrored from M8}
         MB1 {sink of the vbp leg, equal to M8}
         MB1C {cascode of MB1}
         MB2 {sink of the vcp leg}
@@ -408,12 +415,12 @@ namespace eval sizing {
         M9 {NMOS mirror input}
         M10 {NMOS mirror output}
         MLN {NMOS follower from o1 to ls}
-        M7 {output sink, 14 fingers to M7R's 2}
+        M7 {output sink, mirrored from M7R}
         M7R {reference of M7 at node zt}
         MF {NMOS follower that closes M7R's loop}
         MPB {PMOS diode that makes vbp}
-        M3 {fold source, 2 to 1 with MPB}
-        M4 {fold source, 2 to 1 with MPB}
+        M3 {fold source, mirrored from MPB}
+        M4 {fold source, mirrored from MPB}
         M3C {PMOS cascode, gate vcp}
         M4C {PMOS cascode, gate vcp}
         MPC {PMOS diode that makes vcp}
@@ -675,7 +682,7 @@ proc sizing::budget {design limits kit benches name} {
 
     # Operating points
     set points {}
-    foreach device {M1 M3 M4 M4C M9 M10 M10C MLN MLP M6 M7} {
+    foreach device {M1 M3 M4 M4C M9 M10 M10C MLN MLP MPC M6 M7} {
         dict set points $device [operating_point $design $device [dict get $current $device] $corner]
     }
     dict set budget points $points
@@ -685,6 +692,11 @@ proc sizing::budget {design limits kit benches name} {
     foreach device {M1 M4 M4C M10 M10C M6 M7} {
         set ro([string tolower $device]) [expr {1.0 / [dict get $points $device gds]}]
     }
+
+    # Fold source headroom
+    # fa and fb sit at vcp plus Vsg of the cascode, so the fold sources keep Vsg of MPC less that
+    dict set budget fold_vsd [expr {[dict get $points MPC vgs] - [dict get $points M4C vgs]}]
+    dict set budget fold_saturation [expr {2.0 / [dict get $points M4 gm_id]}]
 
     # Gain
     set below [expr {1.0 / (1.0 / $ro(m4) + 1.0 / $ro(m1))}]
@@ -707,12 +719,12 @@ proc sizing::budget {design limits kit benches name} {
     set second_pole [expr {$gm(m6) * $cc / ($c1 * $load + $cc * ($c1 + $load)) / (2 * $pi)}]
     set shift_pole [expr {$gm(mlp) / (2 * $pi * $cgg6)}]
     set mirror_pole [expr {$gm(m9) / (2 * $pi * ([dict get $points M9 cgg] + [dict get $points M10 cgg]))}]
-    set offset [expr {$rz - 1.0 / $gm(m6)}]
-    set rz_zero [expr {1.0 / (2 * $pi * $cc * abs($offset))}]
+    set excess [expr {$rz - 1.0 / $gm(m6)}]
+    set rz_zero [expr {1.0 / (2 * $pi * $cc * abs($excess))}]
     set rz_pole [expr {1.0 / (2 * $pi * $rz * $c1)}]
     set gain [expr {$first * $second}]
     set poles [list [expr {$unity / $gain}] $second_pole $shift_pole $mirror_pole $rz_pole]
-    set zeros [list [list [expr {2 * $mirror_pole}] 1] [list $rz_zero [expr {$offset > 0}]]]
+    set zeros [list [list [expr {2 * $mirror_pole}] 1] [list $rz_zero [expr {$excess > 0}]]]
     lassign [crossing $gain $poles $zeros [expr {$unity / 100}] [expr {$unity * 100}]] ugf margin
     dict set budget c1 $c1
     dict set budget unity $unity
@@ -720,16 +732,15 @@ proc sizing::budget {design limits kit benches name} {
     dict set budget shift_pole $shift_pole
     dict set budget mirror_pole $mirror_pole
     dict set budget rz_zero $rz_zero
-    dict set budget rz_left [expr {$offset > 0}]
+    dict set budget rz_left [expr {$excess > 0}]
     dict set budget rz_pole $rz_pole
     dict set budget ugf $ugf
     dict set budget pm $margin
 
     # Slew and settling
-    set swing [expr {2.0 / [dict get $points M1 gm_id]}]
+    set pair_swing [expr {2.0 / [dict get $points M1 gm_id]}]
     dict set budget slew [slew [dict get $current M5] [dict get $current M3] [dict get $current M7] \
-        $cc $load $swing [dict get $benches step] 1e-3]
-    dict set budget tau [expr {$cc / $gm(m1)}]
+        $cc $load $pair_swing [dict get $benches step] 1e-3]
 
     # Power
     set supply [supply_current $design $current $reference]
@@ -740,7 +751,9 @@ proc sizing::budget {design limits kit benches name} {
     if {$temperature == 125} {
         set top [rail_vds $design M6 $corner [dict get $points M6 gm_id]]
         set bottom [rail_vds $design M7 $corner [dict get $points M7 gm_id]]
-        dict set budget rails [list $top $bottom [expr {$vdd - $top - $bottom}]]
+        set swing [expr {$vdd - $top - $bottom}]
+        set spec [spec_of $limits dcsweep swing_vpp]
+        dict set budget rails [list $top $bottom $swing [headroom [dict get $spec bound] [dict get $spec limit] $swing]]
     } else {
         dict set budget rails {}
     }
@@ -752,11 +765,12 @@ proc sizing::budget {design limits kit benches name} {
     set d3 [dict get $points M9 vgs]
     dict set budget o1 $o1
     dict set budget d3 $d3
+    dict set budget shift [expr {$vdd - [dict get $points M6 vgs] - $o1}]
     dict set budget systematic [expr {($o1 - $d3) / $first}]
 
     # Offset sigma
     set parts {}
-    foreach {label device reference} {pair M1 M1 fold M3 M1 mirror M9 M1} {
+    foreach {label device} {pair M1 fold M3 mirror M9} {
         set size [device $design $device]
         lappend parts [list $label [dict get $size kind] [dict get $size width] [dict get $size length] \
             [dict get $points $device gm_id] [expr {[dict get $points $device gm] / $gm(m1)}]]
@@ -795,7 +809,7 @@ proc sizing::read_result {path bench corner} {
         error "sizing: line 1 of $path is not a signoff sim command: $command"
     }
     if {$run_bench ne $bench || $run_corner ne $corner} {
-        error "sizing: $path was made by '$command', not by a $bench run at $corner"
+        error "sizing: $path was made by '$command', not by the $bench run at $corner"
     }
     dict set result command $command
     dict set result config $config
@@ -806,7 +820,7 @@ proc sizing::read_result {path bench corner} {
         if {[regexp {^Not a sign-off\. } $line]} {
             continue
         }
-        if {[regexp "^$bench $corner( mismatch)?: (.*)\$" $line -> mismatch content]} {
+        if {[regexp "^$bench ${corner}( mismatch)?: (.*)\$" $line -> mismatch content]} {
             set key [expr {$mismatch eq "" ? "figures" : "spread"}]
             if {[regexp {^(ngspice: |[0-9]+ of [0-9]+ runs failed: )} $content]} {
                 dict set result failure $content
@@ -951,6 +965,28 @@ proc sizing::grade {spec rows} {
     return [dict create grade $grade worst $pick headroom $room]
 }
 
+proc sizing::spec_of {limits bench figure} {
+    foreach spec [dict get $limits specs] {
+        if {[dict get $spec bench] eq $bench && [dict get $spec figure] eq $figure} {
+            return $spec
+        }
+    }
+    error "sizing: the limits file has no row for $bench.$figure"
+}
+
+# A spread from low to high crosses a min limit with its low end and a max limit with its high end
+proc sizing::crosses {spec low high} {
+    switch -- [dict get $spec bound] {
+        min {return [expr {$low < [dict get $spec limit]}]}
+        max {return [expr {$high > [dict get $spec limit]}]}
+    }
+    return 0
+}
+
+proc sizing::off_by_two {ratio} {
+    return [expr {$ratio < 0.5 || $ratio > 2}]
+}
+
 proc sizing::target {spec} {
     set limit [dict get $spec limit]
     return [expr {[dict get $spec bound] eq "min" ? 1.05 * $limit : 0.95 * $limit}]
@@ -966,7 +1002,10 @@ proc sizing::table {header rows} {
 }
 
 proc sizing::with_unit {value unit} {
-    return [expr {$unit eq "" ? $value : "$value $unit"}]
+    if {$unit eq ""} {
+        return $value
+    }
+    return "$value $unit"
 }
 
 proc sizing::limit_text {spec} {
@@ -1044,14 +1083,24 @@ proc sizing::device_section {design budgets kit benches} {
             lappend odd $name
         }
     }
-    set counts [lmap name {M8 M5 M7} {dict get [device $design $name] fingers}]
-    set text "The NMOS mirror M8 : M5 : M7 has [join $counts { : }] fingers, and M7R has [dict get [device $design M7R] fingers] to M7's [lindex $counts 2]."
+    set counts [lmap name {M8 M5 M7R M7} {dict get [device $design $name] fingers}]
+    set text "In the NMOS bias mirror M8 and M5 have [join [lrange $counts 0 1] { : }] fingers, and M7R has [lindex $counts 2] to M7's [lindex $counts 3]."
     if {$odd eq ""} {
         append text " Every device that carries current has an even number of fingers."
     } else {
-        append text " Every device that carries current has an even number of fingers except [join $odd { and }], with [join [lsort -unique [lmap name $odd {dict get [device $design $name] fingers}]] { or }] each, which a row with shared diffusion cannot draw."
+        append text " Every device that carries current has an even number of fingers except [series $odd], with [join [lsort -unique [lmap name $odd {dict get [device $design $name] fingers}]] { or }] each, which a row with shared diffusion cannot draw."
     }
-    append text " The dummies MD1 to MD12 are single fingers at the row ends."
+    set dummies [lmap name [dict get $design order] {
+        if {![dummy $design $name]} continue
+        set name
+    }]
+    set single [lmap name $dummies {
+        if {[dict get [device $design $name] fingers] != 1} continue
+        set name
+    }]
+    if {$dummies ne "" && $single eq $dummies} {
+        append text " The dummies [lindex $dummies 0] to [lindex $dummies end] are single fingers at the row ends."
+    }
     lappend lines $text ""
 
     # Reference and passives
@@ -1068,7 +1117,7 @@ proc sizing::device_section {design budgets kit benches} {
     set rz [dict get $design passives RZ]
     lappend lines "- IBIAS is the benches' [figure [expr {[dict get $benches reference] * 1e6}]] uA times the corner's ibias_scale." \
         "- Cc is the kit's cap_cmim of [figure [expr {[dict get $cc width] * 1e6}]] x [figure [expr {[dict get $cc length] * 1e6}]] um. Its value is the corner's cap_carea times the area plus [figure [expr {[dict get $kit cmim cjsw] * 1e18}]] aF per um of perimeter, with the model's temperature coefficients." \
-        "- Rz is the kit's rhigh of w [figure [expr {[dict get $rz width] * 1e6}]] um and l [figure [expr {[dict get $rz length] * 1e6}]] um. Its value is 2 rzspec / w for the two heads plus the corner's rsh_rhigh times l over the body width, with the model's temperature coefficients. The body width is w less [figure [expr {[dict get $kit rhigh offset] * 1e6}]] um in the subcircuit and less [figure [expr {-[dict get $kit rhigh xw]}]] um more in the r3_cmc card."
+        "- Rz is the kit's rhigh of w [figure [expr {[dict get $rz width] * 1e6}]] um and l [figure [expr {[dict get $rz length] * 1e6}]] um. Its value is 2 rzspec / w for the two heads plus the corner's rsh_rhigh times l over the body width, with the model's temperature coefficients. The body width is w less [figure [expr {[dict get $kit rhigh offset] * 1e6}]] um in the subcircuit and less a further [figure [expr {-[dict get $kit rhigh xw]}]] um in the r3_cmc card."
     return [join $lines \n]
 }
 
@@ -1108,7 +1157,7 @@ proc sizing::branch_section {design budgets} {
 
 proc sizing::point_section {budgets} {
     set rows {}
-    foreach device {M1 M3 M9 M4C M10C MLN MLP M6 M7} {
+    foreach device {M1 M3 M9 M4C M10C MLN MLP MPC M6 M7} {
         set row [list $device]
         foreach budget $budgets {
             lappend row [fixed [dict get $budget points $device gm_id] 1]
@@ -1128,6 +1177,8 @@ proc sizing::budget_rows {budgets} {
     set items {
         {gm1 (uS)} {gm1 1e6 1}
         {gm6 (uS)} {gm6 1e6 1}
+        {M3, M4 Vsd, Vsg of MPC less Vsg of M4C (V)} {fold_vsd 1 3}
+        {M3, M4 2 / (gm/Id) (V)} {fold_saturation 1 3}
         {Rout1 (MOhm)} {rout 1e-6 2}
         {First-stage gain (dB)} {first_db 1 1}
         {Second-stage gain (dB)} {second_db 1 1}
@@ -1151,6 +1202,7 @@ proc sizing::budget_rows {budgets} {
         {M6 Vsd at 6 dB (V)} {rails.0 1 3}
         {M7 Vds at 6 dB (V)} {rails.1 1 3}
         {Swing (V)} {rails.2 1 3}
+        {Swing headroom over its limit (%)} {rails.3 100 1}
         {o1 less d3 (V)} {offset.difference 1 3}
         {Systematic offset (mV)} {systematic 1e3 3}
         {Offset sigma, pair (mV)} {shares.pair 1e3 2}
@@ -1165,7 +1217,11 @@ proc sizing::budget_rows {budgets} {
         set row [list $label]
         foreach budget $budgets {
             set value [budget_value $budget $key]
-            set text [expr {$value eq "" ? "none" : [fixed [expr {$value * $scale}] $digits]}]
+            if {$value eq ""} {
+                set text "no table"
+            } else {
+                set text [fixed [expr {$value * $scale}] $digits]
+            }
             if {$key eq "rz_zero"} {
                 append text [expr {[dict get $budget rz_left] ? " left" : " right"}]
             }
@@ -1189,13 +1245,32 @@ proc sizing::budget_value {budget key} {
     return [dict get $budget $key]
 }
 
+# Mirror outputs whose length differs from their reference's
+proc sizing::unequal_lengths {design} {
+    variable mirrors
+    set names {}
+    foreach {output reference} $mirrors {
+        if {abs([dict get [device $design $output] length] - [dict get [device $design $reference] length]) > 1e-12} {
+            lappend names $output
+        }
+    }
+    return $names
+}
+
 proc sizing::budget_section {design budgets benches} {
     set lines {}
+    set legs [unequal_lengths $design]
+    set lengths [lsort -unique -real [lmap name $legs {expr {[dict get [device $design $name] length] * 1e6}}]]
+    set widths [lmap name {M1 M3 M4C M9 M10C MLN MLP MPC M6 M7} {
+        set device [device $design $name]
+        expr {[dict get $device width] * 1e6 / [dict get $device fingers]}
+    }]
     lappend lines "We budget each corner of the limits file by hand from the gm/Id tables in study/gmid/tables and the device list." ""
     lappend lines "### Assumptions" "" \
-        "- Each mirror copies its reference by the ratio of W when the lengths are equal, and by the ratio of W/L otherwise. Only the L = 16 um legs MB2, MLNB and MFB have a length of their own, and for them the W/L ratio to M8 holds in weak inversion only. No mirror error from unequal drain voltages is counted." \
+        "- Each mirror copies its reference by the ratio of W when the lengths are equal, and by the ratio of W/L otherwise. Only the L = [join [lmap length $lengths {figure $length}] { and }] um legs [series $legs] have a length of their own, and for them the W/L ratio holds in weak inversion only. No mirror error from unequal drain voltages is counted." \
         "- The folded branches carry the fold source's current less half the tail." \
-        "- gm/Id, gds and Cgg come from the tables at each device's current density. The tables are for one finger of 10 um at \\|Vds\\| 0.6 V with source and body at 0 V, so the gds of a device at a lower Vds comes out low, and MLN's body effect is left out." \
+        "- gm/Id, gds and Cgg come from the tables at each device's current density. The tables are for one finger of 10 um at |Vds| 0.6 V with source and body at 0 V, so the gds of a device at a lower Vds comes out low, and MLN's body effect is left out." \
+        "- The budget's devices have fingers of [figure [tcl::mathfunc::min {*}$widths]] to [figure [tcl::mathfunc::max {*}$widths]] um. A narrower finger has a higher threshold, so at equal gm/Id its Vgs is above the table's, by up to 31 mV for fingers of 1 to 5 um, while its Id/W stays within about 6% (study/gmid/README.md)." \
         "- The level shift passes o1 to g6 with a gain of 1." \
         "- C1 holds Cgg of M6 and of MLP at the level-shift node ls, and C2 is CL = [figure [expr {[dict get $benches load] * 1e12}]] pF. Junction capacitances are left out, as the tables do not hold them." ""
     lappend lines "### Branch currents" "" [branch_section $design $budgets] ""
@@ -1217,11 +1292,17 @@ proc sizing::budget_section {design budgets benches} {
 proc sizing::result_section {limits results} {
     variable corners
     set lines {}
-    set targets [lmap spec [dict get $limits specs] {
-        if {[dict get $spec stretch] || [dict get $spec bound] eq "none"} continue
-        with_unit [figure [target $spec]] [dict get $spec unit]
-    }]
-    lappend lines "We read the figures of the schematic from study/sizing/results/opamp, where study/sizing/run.sh saved the output of signoff sim at each corner. A row is graded at its worst corner, the lowest value for a min limit and the highest for a max limit. It passes with at least 5% headroom relative to the limit, is marginal with less, and fails when the limit is missed. A row with no limit is recorded. The working targets at the worst corner are [join [lrange $targets 0 end-1] {, }] and [lindex $targets end]." ""
+    set targets {}
+    foreach spec [dict get $limits specs] {
+        if {[dict get $spec stretch] || [dict get $spec bound] eq "none"} {
+            continue
+        }
+        set text [with_unit [figure [target $spec]] [dict get $spec unit]]
+        if {$text ni $targets} {
+            lappend targets $text
+        }
+    }
+    lappend lines "We read the figures of the schematic from study/sizing/results/opamp, where study/sizing/run.sh saved the output of signoff sim at each corner. A row is graded at its worst corner, the lowest value for a min limit and the highest for a max limit. It passes with at least 5% headroom relative to the limit, is marginal with less, and fails when the limit is missed. A row with no limit is recorded. The working targets at the worst corner are [series $targets]." ""
 
     # Summary
     set rows {}
@@ -1229,7 +1310,10 @@ proc sizing::result_section {limits results} {
         set name [dict get $spec name]
         set grade [grade $spec [dict get $results rows $name]]
         set worst [dict get $grade worst]
-        set value [expr {$worst eq "" ? "none" : [cell [dict get $results rows $name $worst] [dict get $spec unit]]}]
+        set value none
+        if {$worst ne ""} {
+            set value [cell [dict get $results rows $name $worst] [dict get $spec unit]]
+        }
         lappend rows [concat [list $name [kind_text $spec] [limit_text $spec] $value] [grade_cells $spec $grade]]
     }
     lappend lines [table {Row Kind Limit {Worst value} {Worst corner} Headroom Grade} $rows] ""
@@ -1303,7 +1387,7 @@ proc sizing::mismatch_section {limits folder} {
                     continue
                 }
                 set limit [dict get $spec limit]
-                if {([dict get $spec bound] eq "min" && $low < $limit) || ([dict get $spec bound] eq "max" && $high > $limit)} {
+                if {[crosses $spec $low $high]} {
                     set side [expr {[dict get $spec bound] eq "min" ? "lowest [figure $low]" : "highest [figure $high]"}]
                     lappend crossed "[kind_text $spec] [with_unit $limit [dict get $spec unit]] at $corner"
                     lappend crossings "[dict get $spec name] ([kind_text $spec], [limit_text $spec]) at $corner, with the $side"
@@ -1337,6 +1421,7 @@ proc sizing::comparison_section {limits budgets folder results} {
             dict set nominal $corner $bench [read_result [file join $folder ${bench}_$corner.txt] $bench $corner]
         }
         dict set nominal $corner systematic [read_result [file join $folder systematic_$corner.txt] offset $corner]
+        dict set nominal $corner op [read_result [file join $folder op_$corner.txt] op $corner]
     }
     set items {
         {DC gain, at vcm} gain ac gain_db_vcm dB
@@ -1353,6 +1438,8 @@ proc sizing::comparison_section {limits budgets folder results} {
     }
     set rows {}
     set flagged {}
+    set ratios {}
+    set differences {}
     foreach {label key bench name unit} $items {
         foreach budget $budgets corner $corners {
             set hand [comparison_hand $budget $key]
@@ -1370,21 +1457,92 @@ proc sizing::comparison_section {limits budgets folder results} {
             } else {
                 set ratio [expr {$hand == 0 ? Inf : double($simulated) / $hand}]
             }
-            if {$ratio < 0.5 || $ratio > 2} {
+            if {[off_by_two $ratio]} {
                 lappend flagged "$label at $corner"
             }
+            dict set ratios $key $corner $ratio
+            dict set differences $key $corner [expr {$simulated - $hand}]
             lappend rows [list $label $corner [with_unit [figure $hand] $unit] [with_unit [figure $simulated] $unit] [fixed $ratio 2]]
         }
     }
+    set points {
+        {I7, M7} i7 op i7_ua uA
+        {Tail, M5} tail op tail_ua uA
+        {Fold source, M4} fold op fold_ua uA
+        {Folded branch, M10} mirror op mirror_ua uA
+        {M7 reference, MP7} reference op reference_ua uA
+        {o1} o1 op o1_v V
+        {g6 less o1} shift op shift_v V
+        {M4 Vsd} vsd op fold_v V
+    }
+    set point_rows {}
+    foreach {label key bench name unit} $points {
+        foreach budget $budgets corner $corners {
+            set hand [comparison_hand $budget $key]
+            set simulated [comparison_sim_value $nominal $results $corner $bench $name]
+            if {$simulated eq ""} {
+                error "sizing: the op bench at $corner has no $name"
+            }
+            if {$key eq "vsd"} {
+                set simulated [expr {[dict get $budget vdd] - $simulated}]
+            }
+            set ratio [expr {double($simulated) / $hand}]
+            if {[off_by_two $ratio]} {
+                lappend flagged "$label at $corner"
+            }
+            dict set ratios $key $corner $ratio
+            dict set differences $key $corner [expr {$simulated - $hand}]
+            lappend point_rows [list $label $corner [with_unit [figure $hand] $unit] [with_unit [figure $simulated] $unit] [fixed $ratio 2]]
+        }
+    }
+
     set lines {}
     lappend lines "We set each hand figure beside the simulated one of the same kind. Gain, UGF and phase margin are compared at vcm, where the budget is made, and not at the worst of the ac bench's three input levels. The last column is the simulated figure over the hand figure, for the gain as a ratio of voltage gains." ""
     lappend lines [table {Figure Corner Hand Simulated {Simulated / hand}} $rows] ""
+    lappend lines "The op bench gives the operating point of the follower with INP at vcm. Its M4 Vsd is vdd less its fold_v, the voltage at fb." ""
+    lappend lines [table {Quantity Corner Hand {op bench} {op bench / hand}} $point_rows] ""
+    set commands [lmap corner $corners {string cat "- $corner: `" [dict get $nominal $corner op command] "`"}]
+    lappend lines "The op runs:" "" {*}$commands ""
     if {$flagged eq ""} {
         lappend lines "Every figure agrees with its hand estimate within a factor of 2."
     } else {
         lappend lines "These figures differ from their hand estimate by more than a factor of 2:" "" {*}[lmap item $flagged {string cat "- " $item}]
     }
+    lappend lines "" "What the differences show:" "" {*}[comparison_notes $budgets $ratios $differences]
     return [join $lines \n]
+}
+
+proc sizing::corner_list {values digits unit} {
+    return "[series [lmap value $values {fixed $value $digits}]]$unit at typical, slow and fast"
+}
+
+proc sizing::comparison_notes {budgets ratios differences} {
+    variable corners
+    set notes {}
+    set gain [lmap corner $corners {expr {-[dict get $differences gain $corner]}}]
+    set vsd [lmap budget $budgets corner $corners {expr {[dict get $budget fold_vsd] + [dict get $differences vsd $corner]}}]
+    set saturation [lmap budget $budgets {dict get $budget fold_saturation}]
+    lappend notes "- The hand DC gain is above the simulated one by [corner_list $gain 1 " dB"]. It takes every gds from the tables at |Vds| 0.6 V. The op bench puts M3 and M4 at a Vsd of [corner_list $vsd 3 " V"], near or below their 2 / (gm/Id) of [corner_list $saturation 3 " V"], and the cascodes run below 0.6 V too, so their gds in the circuit is larger than the table's and Rout1 smaller."
+    set product [lmap corner $corners {expr {[dict get $ratios systematic $corner] * [dict get $ratios gain $corner]}}]
+    lappend notes "- The systematic offset is (o1 - d3) over the first-stage gain, so it carries that gain's error. The offset's ratio times the gain's ratio is [corner_list $product 2 ""]."
+    set margin [lmap corner $corners {dict get $differences pm $corner}]
+    lappend notes "- The loop model lumps the level-shift node ls into C1 and has no pole of its own for MLN or for the capacitance at o1. Each pole it leaves out could only lower the margin. The simulated margin differs from the hand one by [corner_list $margin 1 " deg"]."
+    set limits [lmap budget $budgets {
+        if {[dict get $budget slew fall] < [dict get $budget slew rise]} {
+            string cat "I7 / (CL + Cc)"
+        } else {
+            string cat "the first stage"
+        }
+    }]
+    set limits [lsort -unique $limits]
+    lappend notes "- The two edges are compared one by one. Rising, the hand slew is set by the first stage at every corner, and falling by [join $limits { or }]. The model has a single pole past the pair's tanh, so its settling holds no ringing from the second pole."
+    set power [lmap corner $corners {expr {100 * ([dict get $ratios power $corner] - 1)}}]
+    set sink [lmap corner $corners {expr {100 * ([dict get $ratios i7 $corner] - 1)}}]
+    set tail [lmap corner $corners {expr {100 * ([dict get $ratios tail $corner] - 1)}}]
+    lappend notes "- The hand power counts each branch at its ratio to IBIAS, with no error from unequal drain voltages or from the W/L copy of the L = 16 um legs. The simulated power differs from it by [corner_list $power 1 %]. In the op bench I7 differs from its hand value by [corner_list $sink 1 %] and the tail by [corner_list $tail 1 %]."
+    set shift [lmap corner $corners {dict get $differences shift $corner}]
+    lappend notes "- The hand level shift is Vsg of MLP less Vgs of MLN from the tables, which leave out MLN's body effect. That effect raises MLN's Vgs, and the op bench's g6 less o1 differs from the hand figure by [corner_list $shift 3 " V"]."
+    return $notes
 }
 
 proc sizing::comparison_hand {budget key} {
@@ -1400,6 +1558,14 @@ proc sizing::comparison_hand {budget key} {
         systematic {return [expr {[dict get $budget systematic] * 1e3}]}
         sigma {return [expr {[dict get $budget sigma] * 1e3}]}
         yield {return [dict get $budget yield]}
+        i7 {return [expr {[dict get $budget current M7] * 1e6}]}
+        tail {return [expr {[dict get $budget current M5] * 1e6}]}
+        fold {return [expr {[dict get $budget current M4] * 1e6}]}
+        mirror {return [expr {[dict get $budget current M10] * 1e6}]}
+        reference {return [expr {[dict get $budget current MP7] * 1e6}]}
+        o1 {return [dict get $budget o1]}
+        shift {return [dict get $budget shift]}
+        vsd {return [dict get $budget fold_vsd]}
     }
     error "sizing: no hand figure $key"
 }
@@ -1421,13 +1587,16 @@ proc sizing::comparison_sim_value {nominal results corner bench name} {
 
 proc sizing::comparison_sim {nominal results corner bench name unit} {
     set value [comparison_sim_value $nominal $results $corner $bench $name]
-    return [expr {$value eq "" ? "not measured" : [with_unit [figure $value] $unit]}]
+    if {$value eq ""} {
+        return "not measured"
+    }
+    return [with_unit [figure $value] $unit]
 }
 
 # DOCUMENTS
 proc sizing::design_text {} {
     return [join {
-        "The op-amp is a two-stage Miller amplifier for 1.2 V and 1 pF. A folded-cascode first stage, the NMOS pair M1/M2 with its tail M5, the PMOS fold sources M3/M4 with their cascodes M3C/M4C and the NMOS low-voltage cascode mirror M9/M10 with M9C/M10C, drives o1. A level shift, the NMOS follower MLN and then the PMOS follower MLP, takes o1 to g6, the gate of the PMOS common source M6. g6 sits 0.1 to 0.2 V above o1. M7 sinks the output current. Its reference M7R sits at node zt in a loop that the follower MF closes. Cc in series with the rhigh resistor Rz runs from o1 to OUT."
+        "The op-amp is a two-stage Miller amplifier for 1.2 V and 1 pF. A folded-cascode first stage, the NMOS pair M1/M2 with its tail M5, the PMOS fold sources M3/M4 with their cascodes M3C/M4C and the NMOS low-voltage cascode mirror M9/M10 with M9C/M10C, drives o1. A level shift, the NMOS follower MLN and then the PMOS follower MLP, takes o1 up to g6, the gate of the PMOS common source M6. M7 sinks the output current. Its reference M7R sits at node zt in a loop that the follower MF closes. Cc in series with the rhigh resistor Rz runs from o1 to OUT."
         ""
         "IBIAS flows through the stacked diode MNC8 into M8, whose gate nb biases the tail, the vbp leg and the three L = 16 um legs. The IBIAS node also biases the NMOS cascodes. The PMOS diode MPB makes vbp for the fold sources, the level shift and M7's reference, and MPC makes vcp for the PMOS cascodes."
         ""
@@ -1453,9 +1622,8 @@ proc sizing::sizing_document {design limits kit budgets benches results folder} 
 }
 
 proc sizing::attempts_document {template limits} {
-    variable generated
     variable folder
-    set lines [list $generated ""]
+    set lines [list "Generated by study/sizing/sizing.tcl from study/sizing/attempts.md.in, do not edit." ""]
     set count 0
     foreach line [split [string trimright [slurp $template template] \n] \n] {
         incr count

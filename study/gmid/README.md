@@ -46,7 +46,7 @@ The script writes no table until every deck has passed its checks. A deck fails 
 
 ## The run that made them
 
-We ran `PDK_ROOT=/opt/pdk tclsh study/gmid/tables.tcl /work/scratch/gmid/run` with ngspice-45 and the kit's PSP 103 models through OSDI. It took 1.3 s of wall time and wrote 24 tables, 1.2 MB in all. A second run gave byte-identical tables.
+We ran `PDK_ROOT=/opt/pdk tclsh study/gmid/tables.tcl build/gmid` with ngspice-45 and the kit's PSP 103 models through OSDI. It took 1.3 s of wall time and wrote 24 tables, 1.2 MB in all. A second run gave byte-identical tables.
 
 It printed one target that cannot be met:
 
@@ -80,9 +80,9 @@ The tests are in `tests/gmid.test` with hand tables in `tests/cases/gmid_*.csv`,
 We compared one table point with a separate single-transistor deck, `crosscheck.cir`. The table gives Vgs = 0.3007 V for sg13_lv_nmos at mos_tt, 27 C, L = 1 um and gm/Id = 15. The deck sets that Vgs on a device of W 20 um in 2 fingers, against the table's 10 um in 1 finger, and reads `@n.xcheck.nsg13_lv_nmos[gm]`, `[ids]` and `[fug]` from an operating point. An AC run at 1 MHz then gives Cgg from the gate current.
 
 ```
-mkdir -p /work/scratch/gmid/crosscheck && cd /work/scratch/gmid/crosscheck
+mkdir -p build/crosscheck && cd build/crosscheck
 cp $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/.spiceinit . && echo 'set num_threads=1' >> .spiceinit
-PDK=ihp-sg13g2 OMP_NUM_THREADS=1 ngspice -b /work/main/study/gmid/crosscheck.cir
+PDK=ihp-sg13g2 OMP_NUM_THREADS=1 ngspice -b ../../study/gmid/crosscheck.cir
 ```
 
 | Figure | Table lookup, W 10 um, 1 finger | Deck, W 20 um, 2 fingers |
