@@ -21,13 +21,13 @@ First review
      - ac bench at every corner, with M6 at M4's current density and M3/M4 at L = 2 um
      - high
      - A triode sg13_lv_pmos Rz on the n2 side of Cc at about 2/gm6, M3/M4 at L = 1 um, a phase margin budget per corner in the sizing study
-     - The ac bench on the schematic at the three corners, 59.2 degrees at worst (fast), with the phase-margin budget in ``doc/sizing.md``. Rz is a kit rhigh resistor rather than a triode PMOS, as the review of the cascoded first stage requires (its finding 13). The layout is pending (``opamp:spec:*``).
+     - The ac bench on the schematic at the three corners, 59.4 degrees at worst (fast), with the phase-margin budget in ``doc/sizing.md``. Rz is a kit rhigh resistor rather than a triode PMOS, as the review of the cascoded first stage requires (its finding 13). The layout is pending (``opamp:spec:*``).
    * - 2
      - Output swing fails at the slow corner with M6 at M4's current density
      - dcsweep bench at mos_ss, 1.08 V, 125 C
      - high
      - M6 and M7 in weak inversion at short L, no density tie between M6 and M4, gain from the first stage, each rail budgeted from gds tables at 125 C
-     - The dcsweep bench on the schematic, 0.843 V at worst (slow), and each rail budgeted from the gds tables at 125 C in ``doc/sizing.md``. The layout is pending (``opamp:spec:*``).
+     - The dcsweep bench on the schematic, 0.842 V at worst (slow), and each rail budgeted from the gds tables at 125 C in ``doc/sizing.md``. The layout is pending (``opamp:spec:*``).
    * - 3
      - A fault's rebuild runs the whole flow, sign-off included
      - The Miller-cap fault, whose build was ``make``
@@ -51,7 +51,7 @@ First review
      - ac bench at the slow corner with gm1 = 60 uS and Cc at cap_wcs
      - medium
      - gm1 of at least 66 uS at the slow corner
-     - The ac bench on the schematic at the slow corner, 18.8 MHz, with gm1 in the budget of ``doc/sizing.md``.
+     - The ac bench on the schematic at the slow corner, 18.7 MHz, with gm1 in the budget of ``doc/sizing.md``.
    * - 7
      - Odd mirror ratios and row ends cannot be drawn as planned
      - ``mirror_row`` for 1 : 2 : 7 fingers, and ``diff_pair`` with one finger a letter
@@ -75,7 +75,7 @@ First review
      - step bench at the slow corner, tau = Cc/gm1 near 9 ns
      - low
      - None to the design. It is a stretch row, measured and printed as a miss.
-     - The step bench at the three corners, 55.0 ns at the slow corner, printed by signoff as a stretch miss (``doc/sizing.md``).
+     - The step bench at the three corners, 54.8 ns at the slow corner, printed by signoff as a stretch miss (``doc/sizing.md``).
 
 Second review
 -------------

@@ -24,9 +24,9 @@ The op bench (`benches/op.sp`) gives the operating point in the follower with IN
 | Figure | typical | slow | fast |
 | --- | --- | --- | --- |
 | I(M7), µA | 25.2 | 21.3 | 30.9 |
-| tail, µA | 11.0 | 9.58 | 12.9 |
+| tail, µA | 11.0 | 9.55 | 12.8 |
 | fold source M4, µA | 9.29 | 8.48 | 10.1 |
-| NMOS mirror M10, µA | 3.81 | 3.71 | 3.68 |
+| NMOS mirror M10, µA | 3.82 | 3.73 | 3.69 |
 | o1, V | 0.697 | 0.582 | 0.854 |
 | g6 − o1, V | 0.099 | 0.115 | 0.070 |
 | fold node fb, V | 1.062 | 0.920 | 1.200 |
