@@ -260,8 +260,17 @@ test sizing-topology {the committed device list holds the circuit the budget was
     sizing::check_topology [sizing::read_design [file join $::root xschem opamp_devices.tcl]]
 } -result {}
 
-test sizing-topology-rewired {M7 with its gate moved off vn7 fails} -body {
-    sizing::check_topology [sizing::read_design [sizing_case devices_rewired.tcl]]
+test sizing-topology-rewired {M7 with its gate moved off vn7 fails} -setup {
+    set channel [open [file join $::root xschem opamp_devices.tcl]]
+    set list [read $channel]
+    close $channel
+    set rewired [file join $::root build test sizing_devices_rewired.tcl]
+    set channel [open $rewired w]
+    regsub {(M7 nmos .OUT )vn7 } $list {\1nb } list
+    puts -nonewline $channel $list
+    close $channel
+} -body {
+    sizing::check_topology [sizing::read_design $rewired]
 } -returnCodes error -match glob -result {*M7 is not on net vn7, which the budget expects}
 
 test sizing-topology-missing {a device list that is not there fails} -body {
