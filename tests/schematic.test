@@ -25,4 +25,4 @@ test schematic-op-bench-devices {every device that the op bench probes is in the
         }
     }
     list [expr {[llength $probed] / 2}] $missing
-} -result {5 {}}
+} -result {11 {}}
