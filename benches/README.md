@@ -1,6 +1,6 @@
 # Benches
 
-The four benches `ac`, `step`, `dcsweep` and `offset` measure the op-amp for sign-off, and `op` prints its operating point for the design notes. Each is a plain ngspice deck that instantiates the block as `xdut vdd 0 inp inn out ibias opamp`, with the ports in the order of its schematic (VDD VSS INP INN OUT IBIAS). Signoff supplies the models, the temperature, the mismatch seed and the block's netlist, and reads every line of the form `name = number` that a deck prints.
+The four benches `ac`, `step`, `dcsweep` and `offset` measure the op-amp for sign-off, `op` prints its operating point for the design notes, and `startup` checks that the block reaches that point from a supply ramp. Each is a plain ngspice deck that instantiates the block as `xdut vdd 0 inp inn out ibias opamp`, with the ports in the order of its schematic (VDD VSS INP INN OUT IBIAS). Signoff supplies the models, the temperature, the mismatch seed and the block's netlist, and reads every line of the form `name = number` that a deck prints.
 
 | Bench | Set-up | Figures |
 | --- | --- | --- |
@@ -9,6 +9,7 @@ The four benches `ac`, `step`, `dcsweep` and `offset` measure the op-amp for sig
 | `dcsweep.sp` | INP at vcm. An ideal servo drives INN so as to hold OUT at a set point, which sweeps in 5 mV steps from 10 mV above VSS to 10 mV below VDD. | `swing_vpp`, the width of the contiguous range of OUT around the gain peak where dVout/dVid is within 6 dB of that peak. |
 | `offset.sp` | Follower at its operating point with INP at vcm. Signoff runs it once for each mismatch sample. | `vos_mv`, v(OUT) − v(INP) in mV, and `in_window`, 1 when abs(vos_mv) ≤ 5 and 0 otherwise. |
 | `op.sp` | Follower at its operating point with INP at vcm. No row judges it, and it runs only on a netlist whose device names are the schematic's. | Branch currents `i7_ua`, `tail_ua`, `fold_ua`, `mirror_ua`, `reference_ua`, `vbp_leg_ua`, `vcp_leg_ua`, `nmos_follower_ua`, `pmos_follower_ua` and `loop_follower_ua`, the reference `ibias_ua`, and the inner nodes `o1_v`, `g6_v`, `shift_v` (g6 less o1), `fold_v`, `reference_drain_v` and `out_v`, for the design notes. |
+| `startup.sp` | Follower with INP at vcm. VDD, IBIAS and INP ramp from zero over 10 µs with every node starting at zero, and the run ends at 30 µs. The same deck then finds the DC operating point. | `startup_error_mv`, the largest difference between a bias node at 30 µs and its operating point, judged by our own row `startup` at 1 mV, and each node's difference under `error_NODE_mv` for nb, ibias, vbp, vcp, zt, vn7, o1, g6 and out. |
 
 Every bench has the same supply and load.
 
