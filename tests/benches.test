@@ -297,6 +297,23 @@ test bench-offset-outside {5.01 mV of either sign is out of the window} -body {
     concat [bench::offset 5.01] [bench::offset -5.01]
 } -result {5.010 0 -5.010 0}
 
+# STARTUP
+test bench-startup-inside {zt 0.99 mV above its operating point at 30 us reads 0.99 mV, the largest of the nodes} -body {
+    set values [bench::run startup startup_inside]
+    list [bench::near [bench::figure $values startup_error_mv] 0.99 0.003] \
+        [bench::near [bench::figure $values error_zt_mv] 0.99 0.003] \
+        [bench::near [bench::figure $values error_vbp_mv] 0.5 0.003] \
+        {*}[lmap node {nb ibias vcp vn7 o1 g6 out} {bench::near [bench::figure $values error_${node}_mv] 0 0.003}]
+} -result {ok ok ok ok ok ok ok ok ok ok}
+
+test bench-startup-outside {g6 1.01 mV below its operating point at 30 us reads 1.01 mV, the largest of the nodes} -body {
+    set values [bench::run startup startup_outside]
+    list [bench::near [bench::figure $values startup_error_mv] 1.01 0.003] \
+        [bench::near [bench::figure $values error_g6_mv] 1.01 0.003] \
+        [bench::near [bench::figure $values error_vbp_mv] 0.5 0.003] \
+        {*}[lmap node {nb ibias vcp zt vn7 o1 out} {bench::near [bench::figure $values error_${node}_mv] 0 0.003}]
+} -result {ok ok ok ok ok ok ok ok ok ok}
+
 # HARNESS CHECKS
 test bench-harness-missing-bench {a bench file that is not there fails} -body {
     bench::run nobench levels

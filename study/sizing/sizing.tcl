@@ -158,20 +158,7 @@ proc sizing::read_limits {path} {
     # Corners
     set found {}
     foreach corner [dict get $tables corner] {
-        foreach key {name process vdd temp params} {
-            if {![dict exists $corner $key]} {
-                error "sizing: a corner in $path has no $key"
-            }
-        }
-        if {![dict exists $corner params ibias_scale]} {
-            error "sizing: corner [dict get $corner name] in $path has no ibias_scale"
-        }
-        set name [dict get $corner name]
-        dict set found $name [dict create \
-            process [dict get $corner process] vdd [dict get $corner vdd] temp [dict get $corner temp] \
-            res [expr {[dict exists $corner res] ? [dict get $corner res] : "typ"}] \
-            cap [expr {[dict exists $corner cap] ? [dict get $corner cap] : "typ"}] \
-            ibias_scale [dict get $corner params ibias_scale]]
+        dict set found {*}[corner_entry $corner $path]
     }
     foreach name $corners {
         if {![dict exists $found $name]} {
@@ -180,37 +167,55 @@ proc sizing::read_limits {path} {
     }
 
     # Rows
-    set specs {}
-    foreach spec [dict get $tables spec] {
-        foreach key {name figure} {
-            if {![dict exists $spec $key]} {
-                error "sizing: a spec in $path has no $key"
-            }
-        }
-        if {![regexp {^(\w+)\.(\w+)$} [dict get $spec figure] -> bench name]} {
-            error "sizing: spec [dict get $spec name] in $path has the figure '[dict get $spec figure]', not bench.name"
-        }
-        if {[dict exists $spec min] && [dict exists $spec max]} {
-            error "sizing: spec [dict get $spec name] in $path has both a min and a max"
-        }
-        set bound none
-        set limit ""
-        foreach side {min max} {
-            if {[dict exists $spec $side]} {
-                set bound $side
-                set limit [dict get $spec $side]
-            }
-        }
-        lappend specs [dict create name [dict get $spec name] \
-            about [expr {[dict exists $spec about] ? [dict get $spec about] : ""}] \
-            bench $bench figure $name bound $bound limit $limit \
-            unit [expr {[dict exists $spec unit] ? [dict get $spec unit] : ""}] \
-            stretch [expr {[dict exists $spec stretch] && [dict get $spec stretch]}]]
-    }
+    set specs [lmap spec [dict get $tables spec] {spec_entry $spec $path}]
     if {$specs eq ""} {
         error "sizing: $path holds no spec rows"
     }
     return [dict create corners $found specs $specs]
+}
+
+# A corner table as its name and a dict of its conditions
+proc sizing::corner_entry {corner path} {
+    foreach key {name process vdd temp params} {
+        if {![dict exists $corner $key]} {
+            error "sizing: a corner in $path has no $key"
+        }
+    }
+    if {![dict exists $corner params ibias_scale]} {
+        error "sizing: corner [dict get $corner name] in $path has no ibias_scale"
+    }
+    return [list [dict get $corner name] [dict create \
+        process [dict get $corner process] vdd [dict get $corner vdd] temp [dict get $corner temp] \
+        res [expr {[dict exists $corner res] ? [dict get $corner res] : "typ"}] \
+        cap [expr {[dict exists $corner cap] ? [dict get $corner cap] : "typ"}] \
+        ibias_scale [dict get $corner params ibias_scale]]]
+}
+
+proc sizing::spec_entry {spec path} {
+    foreach key {name figure} {
+        if {![dict exists $spec $key]} {
+            error "sizing: a spec in $path has no $key"
+        }
+    }
+    if {![regexp {^(\w+)\.(\w+)$} [dict get $spec figure] -> bench name]} {
+        error "sizing: spec [dict get $spec name] in $path has the figure '[dict get $spec figure]', not bench.name"
+    }
+    if {[dict exists $spec min] && [dict exists $spec max]} {
+        error "sizing: spec [dict get $spec name] in $path has both a min and a max"
+    }
+    set bound none
+    set limit ""
+    foreach side {min max} {
+        if {[dict exists $spec $side]} {
+            set bound $side
+            set limit [dict get $spec $side]
+        }
+    }
+    return [dict create name [dict get $spec name] \
+        about [expr {[dict exists $spec about] ? [dict get $spec about] : ""}] \
+        bench $bench figure $name bound $bound limit $limit \
+        unit [expr {[dict exists $spec unit] ? [dict get $spec unit] : ""}] \
+        stretch [expr {[dict exists $spec stretch] && [dict get $spec stretch]}]]
 }
 
 # BENCH SETTINGS
@@ -805,7 +810,7 @@ proc sizing::read_result {path bench corner} {
     set lines [split $text \n]
     set result [dict create path $path bench $bench corner $corner figures {} spread {} failure "" rows {}]
     set command [lindex $lines 0]
-    if {![regexp {^signoff sim (\S+) (\w+) --schematic --corner (\w+)(?: --samples ([0-9]+))?$} $command -> config run_bench run_corner samples]} {
+    if {![regexp {^signoff sim (\S+) (\w+) --schematic --corner (\w+)(?: --samples ([0-9]+))?(?: -j [0-9]+)?$} $command -> config run_bench run_corner samples]} {
         error "sizing: line 1 of $path is not a signoff sim command: $command"
     }
     if {$run_bench ne $bench || $run_corner ne $corner} {

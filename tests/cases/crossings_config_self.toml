@@ -1,0 +1,2 @@
+include = "tests/cases/crossings_config_self.toml"
+name = "self"

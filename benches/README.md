@@ -46,5 +46,6 @@ The dcsweep bench sets `reltol=1e-6` for its sweep. The gain comes from steps of
 | `bench_glitch` | settling read within the high level only, when OUT comes back into the band for a moment on the falling edge |
 | `bench_swing` | band edges 0.5 mV inside and outside the sweep points at 0.2 V and 1.0 V (0.799 V against 0.801 V), a gain hump near either rail that lies within 6 dB but apart from the band, and a band that reaches the end of the sweep |
 | `bench_offset` | offsets of 4.99 mV and 5.01 mV of both signs |
+| `bench_startup_inside`, `bench_startup_outside` | a node that ends its ramp 0.99 mV and 1.01 mV from its operating point, read as those differences |
 
 The harness fails on a missing bench or case, on any ngspice error or warning, on a value line that is not one number, and on a figure that is missing or printed more than once. Its own tests cover each of these. A last test reads the four decks for their title, defaults, supply, reference and load, and checks that none has a `.lib`, `.include`, `.temp`, `.option` or `setseed` line. The whole file runs in about a second.
