@@ -21,13 +21,13 @@ First review
      - ac bench at every corner, with M6 at M4's current density and M3/M4 at L = 2 um
      - high
      - A triode sg13_lv_pmos Rz on the n2 side of Cc at about 2/gm6, M3/M4 at L = 1 um, a phase margin budget per corner in the sizing study
-     - The ac bench on the schematic at the three corners, 59.4 degrees at worst (fast), with the phase-margin budget in ``doc/sizing.md``. Rz is a kit rhigh resistor rather than a triode PMOS, as the review of the cascoded first stage requires (its finding 13). The layout is pending (``opamp:spec:*``).
+     - The ac bench on the schematic at the three corners, 59.5 degrees at worst (fast), with the phase-margin budget in ``doc/sizing.md``. Rz is a kit rppd resistor rather than a triode PMOS, as finding 13 requires (see below). The layout is pending (``opamp:spec:*``).
    * - 2
      - Output swing fails at the slow corner with M6 at M4's current density
      - dcsweep bench at mos_ss, 1.08 V, 125 C
      - high
      - M6 and M7 in weak inversion at short L, no density tie between M6 and M4, gain from the first stage, each rail budgeted from gds tables at 125 C
-     - The dcsweep bench on the schematic, 0.842 V at worst (slow), and each rail budgeted from the gds tables at 125 C in ``doc/sizing.md``. The layout is pending (``opamp:spec:*``).
+     - The dcsweep bench on the schematic, 0.848 V at worst (slow), and each rail budgeted from the gds tables at 125 C in ``doc/sizing.md``. The layout is pending (``opamp:spec:*``).
    * - 3
      - A fault's rebuild runs the whole flow, sign-off included
      - The Miller-cap fault, whose build was ``make``
@@ -75,7 +75,7 @@ First review
      - step bench at the slow corner, tau = Cc/gm1 near 9 ns
      - low
      - None to the design. It is a stretch row, measured and printed as a miss.
-     - The step bench at the three corners, 54.8 ns at the slow corner, printed by signoff as a stretch miss (``doc/sizing.md``).
+     - The step bench at the three corners, 61.2 ns at the slow corner, printed by signoff as a stretch miss (``doc/sizing.md``).
 
 Second review
 -------------
@@ -97,16 +97,63 @@ The second review read the plan and the specification and simulated nothing. We 
      - Wrong at the sign-off corners. M6 runs in weak inversion, so Vsg6 is 0.40 V rather than the 0.49 V the case assumed, and the slow corner is hot. A 6 um / 0.5 um Rz keeps at least 0.29 V of overdrive and Rz gm6 stays between 1.40 and 2.80. The mechanism is real at the slow-cold crossing, which is no sign-off corner. There the 0.5 um Rz rises to 12 kOhm, 4.4 times its typical value, and a minimum-length Rz reaches 57 kOhm.
      - medium, at the crossing only
      - Rz at L of 0.5 um or more, and phase margin checked at mos_ss, 1.08 V, -40 C
-     - Rz is now a kit rhigh resistor, 0.5 um by 2 um, so the PMOS overdrive no longer sets it. The phase margin at mos_ss, 1.08 V, -40 C is part of the crossings run, still pending (``release1:study:crossings``).
+     - Rz is now a kit rppd resistor, 0.5 um by 15 um, so no overdrive sets it. The crossings run gives 61.6 degrees at mos_ss, 1.08 V, -40 C (``doc/crossings.md``).
    * - S2
      - Bias mirror mismatch can break binding rows, but only offset is run under mismatch
      - The sigma holds. The provisional mirror (finger 5 um / 0.3 um) gives 6.8 % sigma in I(M5)/I(M8) at typical and 8.3 % at fast, where it is worst. L = 1 um halves it. The runs also show a larger systematic error. With M8's drain at 0.28 V and M7's at 0.6 V, I(M7)/I(M8) is 10.4 instead of 7.
      - high
      - A bound on the M8 gate area, ac and step over mismatch at the slow and fast corners, and the sink ratio set for the real output level
-     - The ac and step runs over 30 mismatch samples at slow and fast are in ``doc/sizing.md``. They cross the power, phase margin and falling slew limits in some samples, so the case still holds and stays listed under ``release1:study:sizing``. M7 now takes its current from a reference M7R held by a follower loop, but the reference's drain sits 0.09 to 0.30 V below OUT at the sign-off corners, so I(M7)/IBIAS runs 6 % low at slow and 11 % high at fast against typical (the op bench in ``study/sizing/results/opamp``).
+     - The ac and step runs over 50 mismatch samples at slow and fast are in ``doc/crossings.md``, with the sigma of the tail ratio against a Pelgrom estimate (1.61 % sampled, 1.77 % estimated). One sample of the 50 misses the phase margin at fast (54.8 degrees) and one the power (103.1 uW), so the case still holds in part and stays listed under ``release1:study:sizing``. M8 has 16 um of width in 4 fingers at L = 2 um.
    * - S3
      - No command runs our own rule checks on the built op-amp layout
      - Holds for the plan. ``make`` runs build, signoff, klayout-lvs and datasheet, and none of them runs our own LU.b or wide-line spacing check.
      - high
      - A ``make rules`` target that checks every built GDS, runs inside ``make`` after build, and fails CI on a violation or a missing layout
      - Not built yet. Listed under ``release1:rules:lu_b`` and ``release1:rules:wide_space``.
+
+Review of the cascoded first stage
+----------------------------------
+
+The review of the cascoded first stage read the changed plan, and we simulated each finding on the probe's circuit. We ran each fix on our schematic at the three sign-off corners and the four crossings with ``study/crossings/run.sh``, whose figures are in ``doc/crossings.md``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 20 30 8 30 30
+
+   * - #
+     - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 11
+     - The follower step's high level lies above the telescopic stage's input range
+     - ac and step benches with the input at vdd - 0.2 V, mos_ss at 1.08 V, where the telescopic probe's loop gain fell to 38 to 41 dB
+     - high
+     - A folded-cascode first stage, and an ac bench that reports gain, UGF and phase margin at vcm and at both step levels and grades the least
+     - ``doc/crossings.md`` sets the three levels side by side at the seven conditions. The high level gives the least phase margin at slow-cold (61.6 degrees against 70.6 at vcm). Tests ``bench-ac-worst-low``, ``bench-ac-worst-high`` and ``bench-ac-worst-vcm``.
+   * - 12
+     - A reference diode with a lifted drain starves the tail at slow-cold
+     - step bench at mos_ss, 1.08 V, -40 C, 6.0 to 8.1 V/us in the probes
+     - high
+     - The tail's reference is a plain diode at L = 2 um, checked for slew at slow-cold
+     - M8 is a plain diode with MNC8 stacked above it. The slews at slow-cold are 16.0 and 10.6 V/us (``doc/crossings.md``). The tail ratio still falls to 0.85 of typical there.
+   * - 13
+     - A triode-PMOS Rz collapses the phase margin at slow-cold
+     - ac bench at mos_ss, 1.08 V, -40 C, with Rz 4 to 12 times its typical value
+     - high
+     - Rz is a kit resistor, budgeted over res_wcs and res_bcs
+     - Rz is a kit rppd resistor rather than the planned rhigh, whose spread over the passive corners and temperature moved the zero too far (``doc/opamp.md``). Phase margin at slow-cold 61.6 degrees, and 59.5 degrees at worst over the seven conditions (``doc/crossings.md``).
+   * - 14
+     - The PMOS devices above o1 have no headroom at the fast-hot-low crossing
+     - ac and dcsweep benches at mos_ff, 1.08 V, 125 C, 47.8 dB and 0.611 V in the folded probe without a shift
+     - medium, high once seen
+     - A level shift of 0.16 to 0.24 V between o1 and M6's gate, with its pole at three times the UGF or more
+     - The shift is 0.10 to 0.17 V at the sign-off corners. At fast-hot-low the gain is 60.3 dB and the swing 0.826 V, which meets the limit with 3.2 % to spare, a marginal grade (``doc/crossings.md``).
+   * - 15
+     - M7's reference at a lower drain voltage runs M7 near twice its nominal current
+     - ac bench at the fast corner, where the probe's M7 ran 1.9 times its nominal current
+     - high
+     - Every NMOS mirror device sees a drain voltage close to its reference's, so that each branch tracks IBIAS within about 8 %
+     - The tracking table of ``doc/crossings.md``. The fold sources, the vbp leg, the PMOS follower and M7's reference stay within 8 %, but I(M7)/IBIAS spreads by 36 % and the tail by 22 %, so the case still holds and stays listed under ``release1:study:crossings``. Every binding row passes at all seven conditions with that spread.
+

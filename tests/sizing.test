@@ -61,10 +61,11 @@ test sizing-limits-missing {a limits file that is not there fails} -body {
 test sizing-kit {the kit's mismatch, capacitor and resistor values, with Cc and Rz as ngspice gives them} -body {
     set limits [sizing::read_limits [file join $::root signoff opamp.limits.toml]]
     set kit [sizing::read_kit $limits]
-    list [dict get $kit nmos avt] [dict get $kit pmos abeta] [dict get $kit slow carea] [dict get $kit fast rsh] \
+    list [dict get $kit nmos avt] [dict get $kit pmos abeta] [dict get $kit slow carea] [dict get $kit fast rsh_rhigh] \
         [format %.5f [expr {[sizing::cmim $kit typical 27 19e-6 19e-6] * 1e12}]] \
-        [format %.1f [sizing::rhigh $kit slow 125 0.5e-6 2e-6]]
-} -result {0.0039 0.0033 1.65e-15 1020.0 0.54454 6688.2}
+        [format %.1f [sizing::resistor $kit rhigh slow 125 0.5e-6 2e-6]] \
+        [format %.1f [sizing::resistor $kit rppd typical 27 0.5e-6 15e-6]]
+} -result {0.0039 0.0033 1.65e-15 1020.0 0.54454 6688.2 7757.2}
 
 test sizing-kit-no-root {the kit cannot be read without PDK_ROOT} -setup {
     set saved [array get ::env PDK_ROOT]

@@ -58,10 +58,10 @@ foreach passive $passives {
     lassign $nets top bottom
     wire $x [expr {$y - 60}] $x [expr {$y - 30}] $top
     wire $x [expr {$y + 30}] $x [expr {$y + 60}] $bottom
-    if {$kind eq "rhigh"} {
+    if {$kind in {rhigh rppd}} {
         set body [dict get $parameters body]
         set size "w=[dict get $parameters w]\nl=[dict get $parameters l]"
-        lappend lines "C {sg13g2_pr/rhigh.sym} $x $y 0 0 {name=$name\n$size\nmodel=rhigh\nbody=$body\nspiceprefix=X\nb=0\nm=1\n}"
+        lappend lines "C {sg13g2_pr/$kind.sym} $x $y 0 0 {name=$name\n$size\nmodel=$kind\nbody=$body\nspiceprefix=X\nb=0\nm=1\n}"
     } else {
         set size "w=[dict get $parameters w]\nl=[dict get $parameters l]"
         lappend lines "C {sg13g2_pr/cap_cmim.sym} $x $y 0 0 {name=$name\nmodel=cap_cmim\n$size\nm=1\nspiceprefix=X\n}"

@@ -297,17 +297,24 @@ proc sizing::read_kit {limits} {
         dict set kit cmim $name [card_value " $card " $name "cmim_core in $path"]
     }
 
-    # Resistor
+    # Resistors
+    # The subcircuit widens or narrows the drawn w by offset, written w-offset or w+offset.
     set path [kit_path resistors_mod.lib]
-    set block [kit_block $path {\.subckt\s+rhigh\s} {\.ends\s+rhigh}]
-    dict set kit rhigh rzspec [kit_value $block rzspec "rhigh in $path"]
-    if {![regexp -line {^\s*\+?\s*weff\s*=\s*w\s*-\s*(\S+)\s*$} $block -> offset]} {
-        error "sizing: rhigh in $path has no weff of the form w-offset"
-    }
-    dict set kit rhigh offset [product $offset "weff in $path"]
-    set card [kit_block $path {\.model\s+rmod_rhigh\s+r3_cmc} {\n\s*\n}]
-    foreach name {xw tc1 tc2} {
-        dict set kit rhigh $name [kit_value $card $name "rmod_rhigh in $path"]
+    foreach {kind model} {rhigh rmod_rhigh rppd res_rppd} {
+        set block [kit_block $path "\\.subckt\\s+$kind\\s" "\\.ends\\s+$kind"]
+        dict set kit $kind rzspec [kit_value $block rzspec "$kind in $path"]
+        if {![regexp -line {^\s*\+?\s*weff\s*=\s*w\s*([-+])\s*(\S+)\s*$} $block -> sign offset]} {
+            error "sizing: $kind in $path has no weff of the form w-offset or w+offset"
+        }
+        set offset [product $offset "weff in $path"]
+        dict set kit $kind offset [expr {$sign eq "-" ? $offset : -$offset}]
+        set card [kit_block $path "\\.model\\s+$model\\s+r3_cmc" {\n\s*\n}]
+        foreach name {xw tc1 tc2 tc1rc} {
+            dict set kit $kind $name [kit_value $card $name "$model in $path"]
+        }
+
+        # A card without tc2rc leaves the heads' second-order coefficient at zero
+        dict set kit $kind tc2rc [expr {[regexp -line {^\s*\+?\s*tc2rc\s*=} $card] ? [kit_value $card tc2rc "$model in $path"] : 0.0}]
     }
 
     # Corner values
@@ -319,7 +326,9 @@ proc sizing::read_kit {limits} {
         dict set kit $corner carea [kit_value $block cap_carea "$cap in $capacitors"]
         set res res_[dict get $limits corners $corner res]
         set block [kit_block $resistors "\\.LIB\\s+$res\\y" "\\.ENDL\\s+$res\\y"]
-        dict set kit $corner rsh [kit_value $block rsh_rhigh "$res in $resistors"]
+        foreach kind {rhigh rppd} {
+            dict set kit $corner rsh_$kind [kit_value $block rsh_$kind "$res in $resistors"]
+        }
     }
     return $kit
 }
@@ -333,14 +342,21 @@ proc sizing::cmim {kit corner temperature width length} {
     return [expr {$plain * (1 + [dict get $kit cmim tc1] * $delta + [dict get $kit cmim tc2] * $delta * $delta)}]
 }
 
-# The r3_cmc card narrows the body once more by xw, which it takes in microns. An ngspice run of the
-# kit's rhigh at the three corners gives the same values.
-proc sizing::rhigh {kit corner temperature width length} {
+# The r3_cmc card changes the body width once more by xw, which it takes in microns. An ngspice run of
+# the kit's resistor at the three corners gives the same values.
+proc sizing::body_change {microns} {
+    set size [figure [expr {abs($microns)}]]
+    return [expr {$microns < 0 ? "less $size um" : "plus $size um"}]
+}
+
+proc sizing::resistor {kit kind corner temperature width length} {
     variable nominal
-    set body [expr {$width - [dict get $kit rhigh offset] + [dict get $kit rhigh xw] * 1e-6}]
-    set plain [expr {2 * [dict get $kit rhigh rzspec] / $width + [dict get $kit $corner rsh] * $length / $body}]
+    set body [expr {$width - [dict get $kit $kind offset] + [dict get $kit $kind xw] * 1e-6}]
+    set heads [expr {2 * [dict get $kit $kind rzspec] / $width}]
+    set sheet [expr {[dict get $kit $corner rsh_$kind] * $length / $body}]
     set delta [expr {$temperature - $nominal}]
-    return [expr {$plain * (1 + [dict get $kit rhigh tc1] * $delta + [dict get $kit rhigh tc2] * $delta * $delta)}]
+    set heads [expr {$heads * (1 + [dict get $kit $kind tc1rc] * $delta + [dict get $kit $kind tc2rc] * $delta * $delta)}]
+    return [expr {$heads + $sheet * (1 + [dict get $kit $kind tc1] * $delta + [dict get $kit $kind tc2] * $delta * $delta)}]
 }
 
 # DEVICE LIST
@@ -380,9 +396,9 @@ proc sizing::read_design {path} {
         dict set design passives $name [dict create kind $kind nets $nets \
             width [dict get $parameters w] length [dict get $parameters l]]
     }
-    foreach name {RZ CC} kind {rhigh cmim} {
-        if {![dict exists $design passives $name] || [dict get $design passives $name kind] ne $kind} {
-            error "sizing: $path has no $kind named $name"
+    foreach name {RZ CC} kinds {{rhigh rppd} cmim} {
+        if {![dict exists $design passives $name] || [dict get $design passives $name kind] ni $kinds} {
+            error "sizing: $path has no [join $kinds { or }] named $name"
         }
     }
     return $design
@@ -682,7 +698,7 @@ proc sizing::budget {design limits kit benches name} {
     set load [dict get $benches load]
     set current [branch_currents $design $reference]
     set cc [cmim $kit $name $temperature [dict get $design passives CC width] [dict get $design passives CC length]]
-    set rz [rhigh $kit $name $temperature [dict get $design passives RZ width] [dict get $design passives RZ length]]
+    set rz [resistor $kit [dict get $design passives RZ kind] $name $temperature [dict get $design passives RZ width] [dict get $design passives RZ length]]
     set budget [dict create corner $name vdd $vdd reference $reference cc $cc rz $rz current $current]
 
     # Operating points
@@ -1122,7 +1138,7 @@ proc sizing::device_section {design budgets kit benches} {
     set rz [dict get $design passives RZ]
     lappend lines "- IBIAS is the benches' [figure [expr {[dict get $benches reference] * 1e6}]] uA times the corner's ibias_scale." \
         "- Cc is the kit's cap_cmim of [figure [expr {[dict get $cc width] * 1e6}]] x [figure [expr {[dict get $cc length] * 1e6}]] um. Its value is the corner's cap_carea times the area plus [figure [expr {[dict get $kit cmim cjsw] * 1e18}]] aF per um of perimeter, with the model's temperature coefficients." \
-        "- Rz is the kit's rhigh of w [figure [expr {[dict get $rz width] * 1e6}]] um and l [figure [expr {[dict get $rz length] * 1e6}]] um. Its value is 2 rzspec / w for the two heads plus the corner's rsh_rhigh times l over the body width, with the model's temperature coefficients. The body width is w less [figure [expr {[dict get $kit rhigh offset] * 1e6}]] um in the subcircuit and less a further [figure [expr {-[dict get $kit rhigh xw]}]] um in the r3_cmc card."
+        "- Rz is the kit's [dict get $rz kind] of w [figure [expr {[dict get $rz width] * 1e6}]] um and l [figure [expr {[dict get $rz length] * 1e6}]] um. Its value is 2 rzspec / w for the two heads plus the corner's rsh_[dict get $rz kind] times l over the body width, with the model's temperature coefficients. The body width is w [body_change [expr {-[dict get $kit [dict get $rz kind] offset] * 1e6}]] in the subcircuit and [body_change [dict get $kit [dict get $rz kind] xw]] more in the r3_cmc card."
     return [join $lines \n]
 }
 
@@ -1601,7 +1617,7 @@ proc sizing::comparison_sim {nominal results corner bench name unit} {
 # DOCUMENTS
 proc sizing::design_text {} {
     return [join {
-        "The op-amp is a two-stage Miller amplifier for 1.2 V and 1 pF. A folded-cascode first stage, the NMOS pair M1/M2 with its tail M5, the PMOS fold sources M3/M4 with their cascodes M3C/M4C and the NMOS low-voltage cascode mirror M9/M10 with M9C/M10C, drives o1. A level shift, the NMOS follower MLN and then the PMOS follower MLP, takes o1 up to g6, the gate of the PMOS common source M6. M7 sinks the output current. Its reference M7R sits at node zt in a loop that the follower MF closes. Cc in series with the rhigh resistor Rz runs from o1 to OUT."
+        "The op-amp is a two-stage Miller amplifier for 1.2 V and 1 pF. A folded-cascode first stage, the NMOS pair M1/M2 with its tail M5, the PMOS fold sources M3/M4 with their cascodes M3C/M4C and the NMOS low-voltage cascode mirror M9/M10 with M9C/M10C, drives o1. A level shift, the NMOS follower MLN and then the PMOS follower MLP, takes o1 up to g6, the gate of the PMOS common source M6. M7 sinks the output current. Its reference M7R sits at node zt in a loop that the follower MF closes. Cc in series with the resistor Rz runs from o1 to OUT."
         ""
         "IBIAS flows through the stacked diode MNC8 into M8, whose gate nb biases the tail, the vbp leg and the three L = 16 um legs. The IBIAS node also biases the NMOS cascodes. The PMOS diode MPB makes vbp for the fold sources, the level shift and M7's reference, and MPC makes vcp for the PMOS cascodes."
         ""

@@ -65,4 +65,4 @@ Notes on the mirror arrangement and the cells are in `doc/primitives.md`.
 
 ## The op-amp
 
-The op-amp is drawn in `xschem/opamp.sch` and sized from gm/Id tables. `doc/opamp.md` describes the circuit, `doc/sizing.md` holds its sizes, budget and simulated figures at the three corners, and `doc/sizing_attempts.md` the attempts that led to it. While designing we run a bench on the schematic with `signoff sim signoff/opamp.toml BENCH --schematic --corner CORNER`, and `study/sizing/run.sh` runs all of them and keeps their output.
+The op-amp is drawn in `xschem/opamp.sch` and sized from gm/Id tables. `doc/opamp.md` describes the circuit, `doc/sizing.md` holds its sizes, budget and simulated figures at the three corners, `doc/sizing_attempts.md` the attempts that led to it, and `doc/crossings.md` the seven conditions of the crossings run, with start-up, branch tracking and mismatch yields. While designing we run a bench on the schematic with `signoff sim signoff/opamp.toml BENCH --schematic --corner CORNER`, `study/sizing/run.sh` runs all of them at the three corners and keeps their output, and `study/crossings/run.sh` does the same at the seven conditions. Neither runs in CI.

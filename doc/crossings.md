@@ -22,21 +22,17 @@ A row is graded at its worst condition, the lowest value for a min limit and the
 
 | Row | Limit | Working target | Worst value | Worst condition | Over target | Over limit | Grade |
 | --- | --- | --- | --- | --- | --- | --- | --- |
-| dc_gain | at least 55 dB | 57.75 dB | 62.14 dB | fast_hot_low | 7.6% | 13.0% | pass |
-| unity_gain_frequency | at least 15 MHz | 15.75 MHz | 18.71 MHz | slow | 18.8% | 24.7% | pass |
-| phase_margin | at least 55 deg | 57.75 deg | 40.42 deg | slow_cold | -30.0% | -26.5% | fail |
-| slew_rise | at least 10 V/us | 10.5 V/us | 11.57 V/us | slow | 10.2% | 15.7% | pass |
-| slew_fall | at least 10 V/us | 10.5 V/us | 8.452 V/us | slow_cold | -19.5% | -15.5% | fail |
-| power | at most 100 uW | 95 uW | 95.39 uW | fast | -0.4% | 4.6% | marginal |
-| output_swing | at least 0.8 V | 0.84 V | 0.6345 V | fast_hot_low | -24.5% | -20.7% | fail |
+| dc_gain | at least 55 dB | 57.75 dB | 60.33 dB | fast_hot_low | 4.5% | 9.7% | pass |
+| unity_gain_frequency | at least 15 MHz | 15.75 MHz | 18.68 MHz | slow | 18.6% | 24.5% | pass |
+| phase_margin | at least 55 deg | 57.75 deg | 59.49 deg | fast | 3.0% | 8.2% | pass |
+| slew_rise | at least 10 V/us | 10.5 V/us | 12.88 V/us | slow | 22.7% | 28.8% | pass |
+| slew_fall | at least 10 V/us | 10.5 V/us | 10.59 V/us | slow_cold | 0.8% | 5.9% | pass |
+| power | at most 100 uW | 95 uW | 94.5 uW | fast | 0.5% | 5.5% | pass |
+| output_swing | at least 0.8 V | 0.84 V | 0.826 V | fast_hot_low | -1.7% | 3.2% | marginal |
 
-These rows miss their limits at the conditions named.
+Every binding row meets its limit at all 7 conditions.
 
-- phase_margin at slow_cold (40.42 deg) and slow_fast_passives (52.96 deg)
-- slew_fall at slow_cold (8.452 V/us)
-- output_swing at fast_hot_low (0.6345 V)
-
-The row power at fast (95.39 uW) meets the limit with less than 5% to spare.
+The row output_swing at fast_hot_low (0.826 V) meets the limit with less than 5% to spare.
 
 ### dc_gain
 
@@ -44,7 +40,7 @@ Open-loop DC gain, ac.gain_db, at least 55 dB, working target 57.75 dB.
 
 | typical | slow | fast | slow_cold | fast_hot_low | slow_fast_passives | fast_slow_passives |
 | --- | --- | --- | --- | --- | --- | --- |
-| 74.45 dB | 69.07 dB | 77.45 dB | 76.74 dB | 62.14 dB | 69.07 dB | 77.45 dB |
+| 73.47 dB | 65.32 dB | 76.52 dB | 75.1 dB | 60.33 dB | 65.32 dB | 76.52 dB |
 
 - typical: `signoff sim study/crossings/crossings.toml ac --schematic --corner typical`
 - slow: `signoff sim study/crossings/crossings.toml ac --schematic --corner slow`
@@ -60,7 +56,7 @@ Unity-gain frequency, 1 pF load, ac.ugf_mhz, at least 15 MHz, working target 15.
 
 | typical | slow | fast | slow_cold | fast_hot_low | slow_fast_passives | fast_slow_passives |
 | --- | --- | --- | --- | --- | --- | --- |
-| 34.41 MHz | 18.71 MHz | 58.2 MHz | 43.96 MHz | 25.09 MHz | 22.08 MHz | 73.94 MHz |
+| 32.85 MHz | 18.68 MHz | 51.47 MHz | 35.79 MHz | 24.57 MHz | 21.68 MHz | 51.19 MHz |
 
 - typical: `signoff sim study/crossings/crossings.toml ac --schematic --corner typical`
 - slow: `signoff sim study/crossings/crossings.toml ac --schematic --corner slow`
@@ -76,7 +72,7 @@ Phase margin, 1 pF load, ac.pm_deg, at least 55 deg, working target 57.75 deg.
 
 | typical | slow | fast | slow_cold | fast_hot_low | slow_fast_passives | fast_slow_passives |
 | --- | --- | --- | --- | --- | --- | --- |
-| 69.56 deg | 69.44 deg | 59.36 deg | 40.42 deg | 56.49 deg | 52.96 deg | 66.78 deg |
+| 66.28 deg | 72.03 deg | 59.49 deg | 61.61 deg | 62.73 deg | 59.73 deg | 71.96 deg |
 
 - typical: `signoff sim study/crossings/crossings.toml ac --schematic --corner typical`
 - slow: `signoff sim study/crossings/crossings.toml ac --schematic --corner slow`
@@ -92,7 +88,7 @@ Slew rate of the follower, rising edge, step.slew_rise_vus, at least 10 V/us, wo
 
 | typical | slow | fast | slow_cold | fast_hot_low | slow_fast_passives | fast_slow_passives |
 | --- | --- | --- | --- | --- | --- | --- |
-| 14.16 V/us | 11.57 V/us | 16.36 V/us | 14.55 V/us | 16.35 V/us | 14.71 V/us | 13.67 V/us |
+| 15.9 V/us | 12.88 V/us | 18.33 V/us | 15.99 V/us | 18.15 V/us | 16.06 V/us | 14.86 V/us |
 
 - typical: `signoff sim study/crossings/crossings.toml step --schematic --corner typical`
 - slow: `signoff sim study/crossings/crossings.toml step --schematic --corner slow`
@@ -108,7 +104,7 @@ Slew rate of the follower, falling edge, step.slew_fall_vus, at least 10 V/us, w
 
 | typical | slow | fast | slow_cold | fast_hot_low | slow_fast_passives | fast_slow_passives |
 | --- | --- | --- | --- | --- | --- | --- |
-| 13.28 V/us | 10.13 V/us | 17 V/us | 8.452 V/us | 13.9 V/us | 11.3 V/us | 15.77 V/us |
+| 14.92 V/us | 11.47 V/us | 18.77 V/us | 10.59 V/us | 14.96 V/us | 12.66 V/us | 16.73 V/us |
 
 - typical: `signoff sim study/crossings/crossings.toml step --schematic --corner typical`
 - slow: `signoff sim study/crossings/crossings.toml step --schematic --corner slow`
@@ -124,7 +120,7 @@ Supply power, bias reference current included, ac.power_uw, at most 100 uW, work
 
 | typical | slow | fast | slow_cold | fast_hot_low | slow_fast_passives | fast_slow_passives |
 | --- | --- | --- | --- | --- | --- | --- |
-| 75.72 uW | 60.07 uW | 95.39 uW | 54.83 uW | 79.39 uW | 60.07 uW | 95.39 uW |
+| 76 uW | 61.23 uW | 94.5 uW | 55.99 uW | 79.28 uW | 61.23 uW | 94.5 uW |
 
 - typical: `signoff sim study/crossings/crossings.toml ac --schematic --corner typical`
 - slow: `signoff sim study/crossings/crossings.toml ac --schematic --corner slow`
@@ -140,7 +136,7 @@ Output range with open-loop gain within 6 dB of its peak, dcsweep.swing_vpp, at 
 
 | typical | slow | fast | slow_cold | fast_hot_low | slow_fast_passives | fast_slow_passives |
 | --- | --- | --- | --- | --- | --- | --- |
-| 0.9948 V | 0.8422 V | 1.131 V | 0.9274 V | 0.6345 V | 0.8422 V | 1.131 V |
+| 0.9999 V | 0.8478 V | 1.141 V | 0.9213 V | 0.826 V | 0.8478 V | 1.141 V |
 
 - typical: `signoff sim study/crossings/crossings.toml dcsweep --schematic --corner typical`
 - slow: `signoff sim study/crossings/crossings.toml dcsweep --schematic --corner slow`
@@ -158,13 +154,13 @@ The ac bench runs the follower with its input at vcm (vdd - 0.4 V), at the step'
 
 | Condition | At vcm | At low | At high | Least at |
 | --- | --- | --- | --- | --- |
-| typical | 75.05 dB | 74.45 dB | 74.67 dB | low |
-| slow | 69.88 dB | 69.07 dB | 69.57 dB | low |
-| fast | 77.96 dB | 77.45 dB | 77.49 dB | low |
-| slow_cold | 77.41 dB | 76.74 dB | 77.29 dB | low |
-| fast_hot_low | 63.52 dB | 62.15 dB | 63.73 dB | low |
-| slow_fast_passives | 69.88 dB | 69.07 dB | 69.57 dB | low |
-| fast_slow_passives | 77.96 dB | 77.45 dB | 77.49 dB | low |
+| typical | 74.34 dB | 73.47 dB | 74.53 dB | low |
+| slow | 66.61 dB | 65.32 dB | 67.24 dB | low |
+| fast | 77.36 dB | 76.52 dB | 77.62 dB | low |
+| slow_cold | 76.01 dB | 75.1 dB | 76.48 dB | low |
+| fast_hot_low | 61.53 dB | 60.33 dB | 61.28 dB | low |
+| slow_fast_passives | 66.61 dB | 65.32 dB | 67.24 dB | low |
+| fast_slow_passives | 77.36 dB | 76.52 dB | 77.62 dB | low |
 
 The least DC gain comes from the low level at every condition.
 
@@ -172,13 +168,13 @@ The least DC gain comes from the low level at every condition.
 
 | Condition | At vcm | At low | At high | Least at |
 | --- | --- | --- | --- | --- |
-| typical | 35.99 MHz | 34.41 MHz | 37.53 MHz | low |
-| slow | 19.41 MHz | 18.71 MHz | 19.99 MHz | low |
-| fast | 60.05 MHz | 58.2 MHz | 61.47 MHz | low |
-| slow_cold | 50.53 MHz | 43.96 MHz | 56.85 MHz | low |
-| fast_hot_low | 25.66 MHz | 25.09 MHz | 25.87 MHz | low |
-| slow_fast_passives | 22.84 MHz | 22.08 MHz | 23.47 MHz | low |
-| fast_slow_passives | 76.75 MHz | 73.94 MHz | 79 MHz | low |
+| typical | 34.14 MHz | 32.85 MHz | 35.7 MHz | low |
+| slow | 19.49 MHz | 18.68 MHz | 20.47 MHz | low |
+| fast | 52.7 MHz | 51.47 MHz | 53.96 MHz | low |
+| slow_cold | 39.13 MHz | 35.79 MHz | 44.32 MHz | low |
+| fast_hot_low | 25.34 MHz | 24.57 MHz | 25.92 MHz | low |
+| slow_fast_passives | 22.5 MHz | 21.68 MHz | 23.47 MHz | low |
+| fast_slow_passives | 52.65 MHz | 51.19 MHz | 54.14 MHz | low |
 
 The least unity-gain frequency comes from the low level at every condition.
 
@@ -186,15 +182,15 @@ The least unity-gain frequency comes from the low level at every condition.
 
 | Condition | At vcm | At low | At high | Least at |
 | --- | --- | --- | --- | --- |
-| typical | 69.7 deg | 69.56 deg | 70.32 deg | low |
-| slow | 70.57 deg | 69.44 deg | 72.77 deg | low |
-| fast | 59.81 deg | 60.44 deg | 59.36 deg | high |
-| slow_cold | 63.09 deg | 72.28 deg | 40.42 deg | high |
-| fast_hot_low | 57.34 deg | 56.49 deg | 59.59 deg | low |
-| slow_fast_passives | 53.79 deg | 52.96 deg | 55.84 deg | low |
-| fast_slow_passives | 67.79 deg | 68.48 deg | 66.78 deg | high |
+| typical | 67.19 deg | 67.81 deg | 66.28 deg | high |
+| slow | 72.07 deg | 72.03 deg | 72.33 deg | low |
+| fast | 60.38 deg | 60.79 deg | 59.49 deg | high |
+| slow_cold | 70.57 deg | 73.44 deg | 61.61 deg | high |
+| fast_hot_low | 63.11 deg | 62.73 deg | 64.28 deg | low |
+| slow_fast_passives | 59.73 deg | 59.9 deg | 59.84 deg | vcm |
+| fast_slow_passives | 72.89 deg | 73.39 deg | 71.95 deg | high |
 
-The least phase margin comes from the low level at typical, slow, fast_hot_low and slow_fast_passives and the high level at fast, slow_cold and fast_slow_passives.
+The least phase margin comes from the vcm level at slow_fast_passives, the low level at slow and fast_hot_low and the high level at typical, fast, slow_cold and fast_slow_passives.
 
 ## Branch tracking
 
@@ -203,31 +199,31 @@ The op bench gives each branch current at the operating point of the follower. W
 | Branch over IBIAS | typical | slow | fast | slow_cold | fast_hot_low | slow_fast_passives | fast_slow_passives |
 | --- | --- | --- | --- | --- | --- | --- | --- |
 | IBIAS in M8 (uA) | 5.000 | 4.500 | 5.500 | 4.500 | 5.500 | 4.500 | 5.500 |
-| I7 (M7) | 5.044 | 4.743 | 5.621 | 3.585 | 5.927 | 4.743 | 5.621 |
-| tail (M5) | 2.197 | 2.122 | 2.333 | 1.899 | 2.256 | 2.122 | 2.333 |
-| fold source (M4) | 1.857 | 1.883 | 1.829 | 1.823 | 1.854 | 1.883 | 1.829 |
-| folded branch (M10) | 0.765 | 0.828 | 0.671 | 0.874 | 0.746 | 0.828 | 0.671 |
-| M7 reference (MP7) | 0.623 | 0.621 | 0.630 | 0.587 | 0.633 | 0.621 | 0.630 |
-| vbp leg (MB1) | 1.004 | 1.003 | 1.006 | 0.995 | 1.010 | 1.003 | 1.006 |
-| vcp leg (MB2) | 0.252 | 0.247 | 0.249 | 0.335 | 0.197 | 0.247 | 0.249 |
-| NMOS follower (MLN) | 0.243 | 0.242 | 0.239 | 0.305 | 0.197 | 0.242 | 0.239 |
-| PMOS follower (MLPB) | 0.499 | 0.499 | 0.501 | 0.497 | 0.497 | 0.499 | 0.501 |
-| loop follower (MF) | 0.233 | 0.234 | 0.222 | 0.330 | 0.172 | 0.234 | 0.222 |
+| I7 (M7) | 5.472 | 5.380 | 5.852 | 4.268 | 6.261 | 5.380 | 5.852 |
+| tail (M5) | 2.293 | 2.210 | 2.449 | 1.938 | 2.382 | 2.210 | 2.449 |
+| fold source (M4) | 1.809 | 1.830 | 1.789 | 1.773 | 1.806 | 1.830 | 1.789 |
+| folded branch (M10) | 0.669 | 0.732 | 0.573 | 0.804 | 0.652 | 0.732 | 0.573 |
+| M7 reference (MP7) | 0.631 | 0.631 | 0.637 | 0.606 | 0.644 | 0.631 | 0.637 |
+| vbp leg (MB1) | 0.503 | 0.503 | 0.504 | 0.498 | 0.509 | 0.503 | 0.504 |
+| vcp leg (MB2) | 0.251 | 0.244 | 0.255 | 0.315 | 0.205 | 0.244 | 0.255 |
+| NMOS follower (MLN) | 0.235 | 0.232 | 0.238 | 0.267 | 0.203 | 0.232 | 0.238 |
+| PMOS follower (MLPB) | 0.729 | 0.734 | 0.722 | 0.728 | 0.726 | 0.734 | 0.722 |
+| loop follower (MF) | 0.213 | 0.208 | 0.206 | 0.291 | 0.133 | 0.208 | 0.206 |
 
 The spread is the largest ratio less the least, over the typical ratio. Finding 15 of the review asks each branch to stay within about 8% of its typical ratio over the seven conditions, and we hold both the highest and the lowest ratio to that.
 
 | Branch | Spread | Highest over typical | Lowest over typical | Within 8% |
 | --- | --- | --- | --- | --- |
-| I7 (M7) | 46.4% | 1.175 at fast_hot_low | 0.711 at slow_cold | no |
-| tail (M5) | 19.8% | 1.062 at fast | 0.864 at slow_cold | no |
-| fold source (M4) | 3.2% | 1.014 at slow | 0.982 at slow_cold | yes |
-| folded branch (M10) | 26.6% | 1.143 at slow_cold | 0.877 at fast | no |
-| M7 reference (MP7) | 7.5% | 1.017 at fast_hot_low | 0.942 at slow_cold | yes |
-| vbp leg (MB1) | 1.5% | 1.006 at fast_hot_low | 0.991 at slow_cold | yes |
-| vcp leg (MB2) | 55.0% | 1.331 at slow_cold | 0.780 at fast_hot_low | no |
-| NMOS follower (MLN) | 44.4% | 1.253 at slow_cold | 0.808 at fast_hot_low | no |
-| PMOS follower (MLPB) | 0.7% | 1.003 at fast | 0.996 at slow_cold | yes |
-| loop follower (MF) | 68.0% | 1.417 at slow_cold | 0.738 at fast_hot_low | no |
+| I7 (M7) | 36.4% | 1.144 at fast_hot_low | 0.780 at slow_cold | no |
+| tail (M5) | 22.3% | 1.068 at fast | 0.845 at slow_cold | no |
+| fold source (M4) | 3.1% | 1.011 at slow | 0.980 at slow_cold | yes |
+| folded branch (M10) | 34.5% | 1.201 at slow_cold | 0.857 at fast | no |
+| M7 reference (MP7) | 6.1% | 1.020 at fast_hot_low | 0.959 at slow_cold | yes |
+| vbp leg (MB1) | 2.3% | 1.012 at fast_hot_low | 0.989 at slow_cold | yes |
+| vcp leg (MB2) | 43.4% | 1.251 at slow_cold | 0.816 at fast_hot_low | no |
+| NMOS follower (MLN) | 27.5% | 1.138 at slow_cold | 0.863 at fast_hot_low | no |
+| PMOS follower (MLPB) | 1.7% | 1.008 at slow | 0.990 at fast | yes |
+| loop follower (MF) | 74.3% | 1.367 at slow_cold | 0.623 at fast_hot_low | no |
 
 The branches I7 (M7), tail (M5), folded branch (M10), vcp leg (MB2), NMOS follower (MLN) and loop follower (MF) leave that band.
 
@@ -247,13 +243,13 @@ The startup bench ramps VDD, IBIAS and INP from zero over 10 us with every node 
 
 | Condition | nb | ibias | vbp | vcp | zt | vn7 | o1 | g6 | out | Largest | Judgement |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| typical | 1.4e-08 | 1.6e-08 | 6.2e-08 | 5.9e-11 | 5.9e-08 | 4.1e-08 | 8.7e-08 | 5.3e-08 | 3e-09 | 8.7e-08 | pass |
-| slow | 1.6e-08 | 1.8e-08 | 1.8e-08 | 1.1e-07 | 5.3e-08 | 9.8e-09 | 3.1e-08 | 3.9e-08 | 1.1e-08 | 1.07e-07 | pass |
-| fast | 1.5e-08 | 1.8e-08 | 1.9e-08 | 1.8e-07 | 4e-08 | 1.9e-08 | 1.1e-09 | 1.1e-08 | 3.7e-08 | 1.78e-07 | pass |
-| slow_cold | 3.6e-08 | 2.9e-08 | 7.1e-08 | 2.1e-07 | 2.1e-08 | 5.2e-09 | 4e-08 | 3.9e-08 | 1.7e-09 | 2.05e-07 | pass |
-| fast_hot_low | 1.2e-08 | 1.4e-08 | 8e-09 | 3.1e-08 | 2.2e-08 | 6.5e-09 | 1.6e-08 | 6.5e-09 | 1.8e-08 | 3.13e-08 | pass |
-| slow_fast_passives | 5.7e-08 | 6.5e-08 | 1.2e-08 | 2.2e-07 | 1.3e-08 | 2.3e-08 | 5.6e-08 | 8.2e-08 | 9.6e-09 | 2.25e-07 | pass |
-| fast_slow_passives | 1.1e-08 | 1.1e-08 | 6.7e-08 | 1.2e-07 | 2e-08 | 1.5e-09 | 6.9e-08 | 1.4e-08 | 3.6e-08 | 1.23e-07 | pass |
+| typical | 7.9e-09 | 8.3e-09 | 6.5e-08 | 6.7e-08 | 2.3e-07 | 3.2e-08 | 1e-07 | 4.4e-08 | 5.5e-08 | 2.27e-07 | pass |
+| slow | 5.9e-09 | 6.9e-09 | 2.3e-08 | 8.4e-08 | 7.5e-08 | 2e-08 | 7.3e-08 | 7.2e-09 | 5.6e-08 | 8.4e-08 | pass |
+| fast | 3.9e-09 | 6.2e-09 | 5.7e-08 | 1.3e-07 | 9.5e-08 | 1.1e-08 | 8.6e-08 | 1.2e-09 | 3.5e-08 | 1.33e-07 | pass |
+| slow_cold | 1.2e-08 | 1.5e-08 | 9.5e-09 | 8.8e-08 | 4.4e-08 | 1.5e-08 | 4.1e-08 | 3.7e-08 | 9.1e-09 | 8.82e-08 | pass |
+| fast_hot_low | 8.2e-09 | 1.1e-08 | 3.5e-08 | 1.8e-07 | 7.5e-08 | 1.8e-08 | 9.5e-09 | 5.9e-08 | 3.8e-08 | 1.78e-07 | pass |
+| slow_fast_passives | 1.3e-08 | 1.4e-08 | 1.5e-07 | 1.8e-07 | 1.4e-07 | 9.9e-08 | 2.7e-07 | 1.1e-07 | 2.2e-08 | 2.74e-07 | pass |
+| fast_slow_passives | 1.8e-09 | 7.4e-10 | 1.3e-07 | 1.5e-08 | 7.9e-08 | 2.7e-08 | 9.7e-08 | 4.7e-09 | 2.1e-08 | 1.29e-07 | pass |
 
 Every node reaches its operating point at all seven conditions.
 
@@ -273,20 +269,20 @@ The ac and step benches ran over 50 mismatch samples at the slow and fast corner
 
 | Row | Corner | Samples | Failed | Meet the limit | Meet the target | Worst sample |
 | --- | --- | --- | --- | --- | --- | --- |
-| dc_gain | slow | 50 | 0 | 100% | 100% | least 67.95 dB |
-| dc_gain | fast | 50 | 0 | 100% | 100% | least 75.57 dB |
-| unity_gain_frequency | slow | 50 | 0 | 100% | 100% | least 18.06 MHz |
-| unity_gain_frequency | fast | 50 | 0 | 100% | 100% | least 52.84 MHz |
-| phase_margin | slow | 50 | 0 | 100% | 100% | least 65.37 deg |
-| phase_margin | fast | 50 | 0 | 94% | 66% | least 54.87 deg |
-| slew_rise | slow | 50 | 0 | 100% | 100% | least 10.6 V/us |
-| slew_rise | fast | 50 | 0 | 100% | 100% | least 13.56 V/us |
-| slew_fall | slow | 50 | 0 | 60% | 10% | least 8.984 V/us |
-| slew_fall | fast | 50 | 0 | 100% | 100% | least 14.15 V/us |
-| power | slow | 50 | 0 | 100% | 100% | greatest 64.63 uW |
-| power | fast | 50 | 0 | 86% | 50% | greatest 107.5 uW |
+| dc_gain | slow | 50 | 0 | 100% | 100% | least 63.15 dB |
+| dc_gain | fast | 50 | 0 | 100% | 100% | least 73.96 dB |
+| unity_gain_frequency | slow | 50 | 0 | 100% | 100% | least 17.91 MHz |
+| unity_gain_frequency | fast | 50 | 0 | 100% | 100% | least 48.81 MHz |
+| phase_margin | slow | 50 | 0 | 100% | 100% | least 69.47 deg |
+| phase_margin | fast | 50 | 0 | 98% | 80% | least 54.82 deg |
+| slew_rise | slow | 50 | 0 | 100% | 100% | least 11.76 V/us |
+| slew_rise | fast | 50 | 0 | 100% | 100% | least 15.21 V/us |
+| slew_fall | slow | 50 | 0 | 100% | 100% | least 10.97 V/us |
+| slew_fall | fast | 50 | 0 | 100% | 100% | least 17.22 V/us |
+| power | slow | 50 | 0 | 100% | 100% | greatest 64.51 uW |
+| power | fast | 50 | 0 | 98% | 60% | greatest 103.1 uW |
 
-Some samples miss the limit of phase_margin at fast, slew_fall at slow and power at fast.
+Some samples miss the limit of phase_margin at fast and power at fast.
 
 The runs:
 
@@ -310,16 +306,16 @@ gm/Id comes from the gm/Id tables of study/gmid at mos_tt and 27 C, at each devi
 
 | Device | W (um) | L (um) | Current (uA) | gm/Id |
 | --- | --- | --- | --- | --- |
-| M5 | 16 | 2 | 10.987 | 16.7 |
-| M8 | 8 | 2 | 5.000 | 17.2 |
+| M5 | 32 | 2 | 11.466 | 20.3 |
+| M8 | 16 | 2 | 5.000 | 21.1 |
 
 | Figure | Value |
 | --- | --- |
-| Pelgrom estimate of sigma | 2.05% |
-| Sigma over 50 samples | 1.89% |
-| 95% band of the sampled sigma | 1.58% to 2.35% |
-| Mean ratio | 2.2048 |
-| Estimate over sampled sigma | 1.09 |
+| Pelgrom estimate of sigma | 1.77% |
+| Sigma over 50 samples | 1.61% |
+| 95% band of the sampled sigma | 1.35% to 2.01% |
+| Mean ratio | 2.2997 |
+| Estimate over sampled sigma | 1.10 |
 
 The band holds the true sigma with 95% confidence, given the sampled one, from the chi-square law of a sample variance.
 

@@ -32,7 +32,7 @@ The figures are in study/sizing/results/attempt1, from `signoff sim study/sizing
 
 ## Attempt 2, a cascode on M7's reference gated by OUT
 
-Attempt 2 (study/sizing/attempt2.spice) is the chosen design as it stood before its pair went to eight fingers and M9/M10 to four, with one more NMOS cascode, MZ, between zt and M7R. MZ's gate is on OUT, so M7R's drain follows the output.
+Attempt 2 (study/sizing/attempt2.spice) is attempt 3 as it stood before its pair went to eight fingers and M9/M10 to four, with one more NMOS cascode, MZ, between zt and M7R. MZ's gate is on OUT, so M7R's drain follows the output.
 
 | Row | Limit | Typical | Slow | Fast | Worst | Headroom | Grade |
 | --- | --- | --- | --- | --- | --- | --- | --- |
@@ -54,9 +54,9 @@ The figures are in study/sizing/results/attempt2, from `signoff sim study/sizing
 - The dcsweep bench could not read a swing at any corner. With M7R's drain tied to OUT's level, the gain stays within 6 dB of its peak up to where the servo loses OUT. Some offset samples found no operating point, so the offset rows at typical and fast are not measured.
 - A loop that senses OUT inside the bias can also give the start-up a second DC state. An earlier scratch variant, which we did not keep, settled with OUT near 0.1 V. We dropped MZ for these reasons.
 
-## Attempt 3, the chosen design
+## Attempt 3, a stacked reference and weak-inversion followers
 
-Attempt 3 is the schematic, from xschem/opamp_devices.tcl. IBIAS flows through MNC8 into the diode M8, and the top of that stack is the gate of every NMOS cascode, so the vbp leg sees M8's drain voltage and the fold current tracks IBIAS within 2%. Both level-shift followers are wide and in weak inversion, with the PMOS follower's body on its source. M6 is 40/0.13 in 10 fingers, the pair 8/0.5 in 8 fingers and Cc 19 um square. doc/sizing.md holds its sizes, budget and figures.
+Attempt 3 (study/sizing/attempt3.spice) is the design that first met every binding row at the three sign-off corners. IBIAS flows through MNC8 into the diode M8, and the top of that stack is the gate of every NMOS cascode, so the vbp leg sees M8's drain voltage and the fold current tracks IBIAS within 2%. Both level-shift followers are wide and in weak inversion, with the PMOS follower's body on its source. M7 is 42/0.3, M6 40/0.13, the pair 8/0.5 in 8 fingers, Rz a 2 um rhigh and Cc 19 um square.
 
 | Row | Limit | Typical | Slow | Fast | Worst | Headroom | Grade |
 | --- | --- | --- | --- | --- | --- | --- | --- |
@@ -71,15 +71,15 @@ Attempt 3 is the schematic, from xschem/opamp_devices.tcl. IBIAS flows through M
 | offset_sigma (stretch) | no limit | 3.415 mV | 3.539 mV | 3.266 mV | none | none | recorded |
 | settling (stretch) | at most 37 ns | 41.77 ns | 54.77 ns | 33.53 ns | slow | -48.0% | fail |
 
-The figures are in study/sizing/results/opamp, from `signoff sim signoff/opamp.toml BENCH --schematic --corner CORNER` for each bench and corner.
+The figures are in study/sizing/results/attempt3, from `signoff sim study/sizing/attempt3.toml BENCH --schematic --corner CORNER` for each bench and corner.
 
-- Every binding row is met at the three corners. The falling slew at slow (1.3% headroom) and the power at fast (4.6%) are marginal.
-- The falling slew is set by the fold current over Cc and by I7 over CL. A smaller Cc or more fold current raised it in scratch runs that we did not keep, but each cost phase margin or power at fast by about as much as it gained.
-- The offset yield misses its stretch limit, with a sigma of 3.3 to 3.5 mV. The pair and the NMOS mirror give most of it (doc/sizing.md).
+- The falling slew at slow (1.3% headroom) and the power at fast (4.6%) were marginal.
+- At the crossings it missed three binding limits: phase margin (40.4 deg) and falling slew (8.45 V/us) at slow-cold, and swing (0.634 V) at fast-hot-low, with 53.0 deg of phase margin at slow with fast passives. These figures are from doc/crossings.md as commit f38d25e has it, run on this design.
+- Its current into M7 ran from 0.71 to 1.17 times its typical ratio to IBIAS over the seven conditions in the same run, because M7R's drain sat up to 0.30 V away from OUT, and M7 at L = 0.3 um changes its current by roughly 90% per volt of drain voltage at those points.
 
 ## Attempt 4, a larger input pair for offset
 
-Attempt 4 (study/sizing/attempt4.spice) is the chosen design as it stood before its pair went to eight fingers and M9/M10 to four, with a 16/1 input pair and MLPB at 6 um, so that the PMOS follower's current makes up some of the phase margin that the larger pair takes.
+Attempt 4 (study/sizing/attempt4.spice) is attempt 3 as it stood before its pair went to eight fingers and M9/M10 to four, with a 16/1 input pair and MLPB at 6 um, so that the PMOS follower's current makes up some of the phase margin that the larger pair takes.
 
 | Row | Limit | Typical | Slow | Fast | Worst | Headroom | Grade |
 | --- | --- | --- | --- | --- | --- | --- | --- |
@@ -97,4 +97,33 @@ Attempt 4 (study/sizing/attempt4.spice) is the chosen design as it stood before 
 The figures are in study/sizing/results/attempt4, from `signoff sim study/sizing/attempt4.toml BENCH --schematic --corner CORNER` for each bench and corner.
 
 - The offset sigma fell to 2.1 to 2.5 mV, and the yield met its stretch limit at typical and fast but not at slow.
-- The falling slew at slow missed its limit and the fast power rose to 97 uW. We kept the smaller pair and left the offset yield as a stretch miss.
+- The falling slew at slow missed its limit and the fast power rose to 97 uW. We kept the smaller pair in attempt 3.
+
+## Attempt 5, the chosen design
+
+Attempt 5 is the schematic, from xschem/opamp_devices.tcl. We reached it from attempt 3 by a scratch search over seventeen sizes at all seven conditions of the crossings run, which we did not keep. It made these changes.
+
+- M8 and MNC8 doubled to four fingers and M5 to eight, while MB1 stays at two, so that the vbp leg carries half of IBIAS. MPB is halved to keep vbp where it was. The fast power fell by about 3 uW in the search.
+- M7 and M7R at L = 1 um, 140/1 and 20/1. Their gate capacitance slows the M7 reference loop, which gave back most of the phase margin at slow-cold.
+- CZ on vn7 instead of zt. With the larger M7 and CZ on zt, settling at typical had grown to about 113 ns in the search, and this brings it to 53 ns.
+- The pair at L = 1 um, in moderate inversion, and Cc at 17 um square, so that more of the tail current goes into slewing for the same unity-gain frequency.
+- MLN twice as wide and MLPB at 6 um, for a level shift of 0.14 V, which keeps the PMOS devices above o1 saturated at fast-hot-low. MPC is 1/1.5 and MF 2/2.
+- Rz a kit rppd resistor of 0.5 by 15 um. Its sheet resistance moves by 10% either way over the passive corners and by 3% from -40 to 125 C, against 25% and 38% for rhigh, so one value holds the zero over all seven conditions.
+
+| Row | Limit | Typical | Slow | Fast | Worst | Headroom | Grade |
+| --- | --- | --- | --- | --- | --- | --- | --- |
+| dc_gain (binding) | at least 55 dB | 73.47 dB | 65.32 dB | 76.52 dB | slow | 18.8% | pass |
+| unity_gain_frequency (binding) | at least 15 MHz | 32.85 MHz | 18.68 MHz | 51.47 MHz | slow | 24.5% | pass |
+| phase_margin (binding) | at least 55 deg | 66.28 deg | 72.03 deg | 59.49 deg | fast | 8.2% | pass |
+| slew_rise (binding) | at least 10 V/us | 15.9 V/us | 12.88 V/us | 18.33 V/us | slow | 28.8% | pass |
+| slew_fall (binding) | at least 10 V/us | 14.92 V/us | 11.47 V/us | 18.77 V/us | slow | 14.7% | pass |
+| power (binding) | at most 100 uW | 76 uW | 61.23 uW | 94.5 uW | fast | 5.5% | pass |
+| output_swing (binding) | at least 0.8 V | 0.9999 V | 0.8478 V | 1.141 V | slow | 6.0% | pass |
+| offset_yield (stretch) | at least 0.945 | 0.85 | 0.84 | 0.88 | slow | -11.1% | fail |
+| offset_sigma (stretch) | no limit | 2.978 mV | 3.105 mV | 2.723 mV | none | none | recorded |
+| settling (stretch) | at most 37 ns | 52.94 ns | 61.18 ns | 50.06 ns | slow | -65.3% | fail |
+
+The figures are in study/sizing/results/opamp, from `signoff sim signoff/opamp.toml BENCH --schematic --corner CORNER` for each bench and corner.
+
+- Every binding row passes at the three corners with at least 5.5% headroom, and at all seven conditions of the crossings run (doc/crossings.md).
+- Settling is 53 to 61 ns at typical and slow, a stretch miss as finding 10 expects, and the offset yield misses its stretch limit with a sigma of 2.7 to 3.1 mV.

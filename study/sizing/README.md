@@ -8,8 +8,8 @@ We size the op-amp from the gm/Id tables in `study/gmid` and check each attempt 
 | --- | --- |
 | `sizing.tcl` | the sizing script, which writes `doc/sizing.md` and `doc/sizing_attempts.md` |
 | `attempts.md.in` | the hand-written text of `doc/sizing_attempts.md`, where a line `@figures NAME@` becomes the table of `results/NAME` |
-| `attempt1.spice`, `attempt2.spice`, `attempt4.spice` | the netlists of the attempts that are not the chosen design |
-| `attempt1.toml`, `attempt2.toml`, `attempt4.toml` | their signoff configurations |
+| `attempt1.spice` to `attempt4.spice` | the netlists of the attempts that are not the chosen design |
+| `attempt1.toml` to `attempt4.toml` | their signoff configurations |
 | `run.sh` | runs the benches at the three corners, `run.sh CONFIG NAME [mismatch]`, and saves the output in `results/NAME` |
 | `results/NAME` | one file for each bench and corner, whose first line is the command that made it |
 
@@ -23,7 +23,7 @@ From the top of the repository:
 PDK_ROOT=/opt/pdk tclsh study/sizing/sizing.tcl ?output folder?
 ```
 
-The output folder defaults to `doc`. The script reads the limits file, the device list, the benches' reference current, load, step and offset window, the gm/Id tables, and from the kit the mismatch parameters, the cap_cmim card, the rhigh subcircuit and card, and the corner libraries of both. It runs no simulation and takes under a second.
+The output folder defaults to `doc`. The script reads the limits file, the device list, the benches' reference current, load, step and offset window, the gm/Id tables, and from the kit the mismatch parameters, the cap_cmim card, the rhigh and rppd subcircuits and cards, and the corner libraries of both. It runs no simulation and takes under a second.
 
 We regenerate and commit both documents after any change to the device list, the template or the results. `make test` writes them again into `build/test/sizing` and fails when they differ from the committed ones (test `sizing-documents` in `tests/sizing.test`).
 
@@ -35,26 +35,26 @@ The script writes nothing when an input is wrong.
 
 ## Cross-check of the passives
 
-The budget computes Cc and Rz from the kit's model files, which signoff never shows on their own. We ran the 19 x 19 um cap_cmim alone in an AC run at 1 MHz at typical, and the same deck at the other two corners with their cap library and temperature.
+The budget computes Cc and Rz from the kit's model files, which signoff never shows on their own. We ran the 17 x 17 um cap_cmim alone in an AC run at 1 MHz at typical, and the same deck at the other two corners with their cap library and temperature.
 
 ```
 mkdir -p build/cmim && cd build/cmim
 cp $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/.spiceinit . && echo 'set num_threads=1' >> .spiceinit
-printf '%s\n' '* cap_cmim 19 x 19 um alone, typical' '.lib cornerCAP.lib cap_typ' '.temp 27' \
-    'vac top 0 dc 0 ac 1' 'xcc top 0 cap_cmim w=19e-6 l=19e-6' '.control' 'set num_threads=1' \
+printf '%s\n' '* cap_cmim 17 x 17 um alone, typical' '.lib cornerCAP.lib cap_typ' '.temp 27' \
+    'vac top 0 dc 0 ac 1' 'xcc top 0 cap_cmim w=17e-6 l=17e-6' '.control' 'set num_threads=1' \
     'ac lin 1 1meg 1meg' 'print mag(i(vac))/(2*pi*1e6)*1e12' '.endc' '.end' > cmim.cir
 PDK=ihp-sg13g2 OMP_NUM_THREADS=1 ngspice -b cmim.cir
 ```
 
-For Rz the deck held `xr a 0 0 rhigh w=0.5e-6 l=2e-6` with 10 mV across it and an operating point, at each corner's res library and temperature.
+For Rz the deck held `xr a 0 0 rppd w=0.5e-6 l=15e-6` with 10 mV across it and an operating point, at each corner's res library and temperature.
 
 | Figure | Corner | Hand budget | ngspice |
 | --- | --- | --- | --- |
-| Cc | typical | 0.54454 pF | 0.5445400 pF |
-| Cc | slow | 0.598913 pF | 0.5989127 pF |
-| Cc | fast | 0.490276 pF | 0.4902761 pF |
-| Rz | typical | 6796.19 Ohm | 6796.191 Ohm |
-| Rz | slow | 6688.17 Ohm | 6688.166 Ohm |
-| Rz | fast | 6023.74 Ohm | 6023.745 Ohm |
+| Cc | typical | 0.436220 pF | 0.4362200 pF |
+| Cc | slow | 0.479748 pF | 0.4797484 pF |
+| Cc | fast | 0.392779 pF | 0.3927788 pF |
+| Rz | typical | 7757.19 Ohm | 7757.188 Ohm |
+| Rz | slow | 8677.65 Ohm | 8677.653 Ohm |
+| Rz | fast | 6938.61 Ohm | 6938.606 Ohm |
 
-Both agree to the digits printed. The Rz run also showed that the r3_cmc card narrows the body by its xw of 0.04 um on top of the subcircuit's own 0.04 um. The resistance expression that xschem writes into `build/netlist/opamp.spice` leaves the card's xw out and reads 6.23 kOhm at typical, 8 % low, while the simulation uses the model's 6.80 kOhm.
+Both agree to the digits printed. The Rz runs also showed that the r3_cmc card changes the body width by its xw, 0.006 um wider for rppd, on top of the subcircuit's own change, and that rppd's heads have a temperature coefficient of their own (tc1rc), which the budget now applies to them. The resistance expression that xschem writes into `build/netlist/opamp.spice` leaves the card's xw out and reads 7.85 kOhm at typical, 1.2 % high, while the simulation uses the model's 7.76 kOhm.
