@@ -671,9 +671,13 @@ proc crossings::tracking_section {results conditions} {
         lappend lines "[plural $outside {The branch} {The branches}] [sizing::series $outside] [plural $outside leaves leave] that band."
     }
     lappend lines ""
-    set commands [lmap condition $conditions {string cat "- $condition: `" [dict get $results $condition op command] "`"}]
-    lappend lines "The runs:" "" {*}$commands
+    lappend lines {*}[run_list $results $conditions op]
     return [join $lines \n]
+}
+
+proc crossings::run_list {results conditions bench} {
+    set commands [lmap condition $conditions {string cat "- $condition: `" [dict get $results $condition $bench command] "`"}]
+    return [list "The runs:" "" {*}$commands]
 }
 
 proc crossings::startup_section {spec results conditions} {
@@ -713,8 +717,7 @@ proc crossings::startup_section {spec results conditions} {
         lappend lines "The startup bench gave no figure at [sizing::series $missing]."
     }
     lappend lines ""
-    set commands [lmap condition $conditions {string cat "- $condition: `" [dict get $results $condition startup command] "`"}]
-    lappend lines "The runs:" "" {*}$commands
+    lappend lines {*}[run_list $results $conditions startup]
     return [join $lines \n]
 }
 
