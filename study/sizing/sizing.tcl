@@ -1560,7 +1560,7 @@ proc sizing::comparison_notes {budgets ratios differences} {
     set power [lmap corner $corners {expr {100 * ([dict get $ratios power $corner] - 1)}}]
     set sink [lmap corner $corners {expr {100 * ([dict get $ratios i7 $corner] - 1)}}]
     set tail [lmap corner $corners {expr {100 * ([dict get $ratios tail $corner] - 1)}}]
-    lappend notes "- The hand power counts each branch at its ratio to IBIAS, with no error from unequal drain voltages or from the W/L copy of the L = 16 um legs. The simulated power differs from it by [corner_list $power 1 %]. In the op bench I7 differs from its hand value by [corner_list $sink 1 %] and the tail by [corner_list $tail 1 %]."
+    lappend notes "- The hand power counts each branch at its ratio to IBIAS, with no error from unequal drain voltages or from the W/L copy of the long legs MB2, MLNB and MFB. The simulated power differs from it by [corner_list $power 1 %]. In the op bench I7 differs from its hand value by [corner_list $sink 1 %] and the tail by [corner_list $tail 1 %]."
     set shift [lmap corner $corners {dict get $differences shift $corner}]
     lappend notes "- The hand level shift is Vsg of MLP less Vgs of MLN from the tables, which leave out MLN's body effect. That effect raises MLN's Vgs, and the op bench's g6 less o1 differs from the hand figure by [corner_list $shift 3 " V"]."
     return $notes
@@ -1619,7 +1619,7 @@ proc sizing::design_text {} {
     return [join {
         "The op-amp is a two-stage Miller amplifier for 1.2 V and 1 pF. A folded-cascode first stage, the NMOS pair M1/M2 with its tail M5, the PMOS fold sources M3/M4 with their cascodes M3C/M4C and the NMOS low-voltage cascode mirror M9/M10 with M9C/M10C, drives o1. A level shift, the NMOS follower MLN and then the PMOS follower MLP, takes o1 up to g6, the gate of the PMOS common source M6. M7 sinks the output current. Its reference M7R sits at node zt in a loop that the follower MF closes. Cc in series with the resistor Rz runs from o1 to OUT."
         ""
-        "IBIAS flows through the stacked diode MNC8 into M8, whose gate nb biases the tail, the vbp leg and the three L = 16 um legs. The IBIAS node also biases the NMOS cascodes. The PMOS diode MPB makes vbp for the fold sources, the level shift and M7's reference, and MPC makes vcp for the PMOS cascodes."
+        "IBIAS flows through the stacked diode MNC8 into M8, whose gate nb biases the tail, the vbp leg and the three long legs MB2, MLNB and MFB. The IBIAS node also biases the NMOS cascodes. The PMOS diode MPB makes vbp for the fold sources, the level shift and M7's reference, and MPC makes vcp for the PMOS cascodes."
         ""
         "The sizes live in xschem/opamp_devices.tcl, which the schematic generator and this script both read. This note holds the devices, a hand budget per corner, the simulated figures of the schematic graded against the specification, and a comparison of the two."
     } \n]
