@@ -4,11 +4,11 @@ export PDK := ihp-sg13g2
 
 MAGIC_RC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 MAGIC := magic -dnull -noconsole -rcfile $(MAGIC_RC)
-CELLS := mirror_n mirror_p mirror_n_small mirror_p_long
+CELLS := mirror_n mirror_p mirror_n_small mirror_p_long pair_n pair_n_small
 LIBRARY := $(wildcard lib/ardmesh/*.tcl)
 NETLISTS := $(CELLS) opamp
 
-.PHONY: all build views signoff klayout-lvs datasheet test clean
+.PHONY: all build views signoff klayout-lvs pictures datasheet test clean
 .DELETE_ON_ERROR:
 
 all: build signoff klayout-lvs datasheet
@@ -34,6 +34,12 @@ signoff:
 
 klayout-lvs: build
 	@tools/timed.sh klayout-lvs sh -c 'for cell in $(CELLS); do tools/klayout_lvs.sh $$cell || exit 1; done'
+
+# PICTURES
+# Drawn by KLayout from the built layouts for doc/primitives.md, outside make all.
+pictures: build
+	@mkdir -p doc/pictures
+	@for cell in $(CELLS); do $${PYTHON_EXE:-python3} tools/cell_picture.py build/gds/$$cell.gds doc/pictures/$$cell.png || exit 1; done
 
 datasheet:
 	@echo "datasheet: nothing to build yet, the CACE datasheet and the grader are on signoff/pending"

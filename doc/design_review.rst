@@ -56,14 +56,14 @@ First review
      - Odd mirror ratios and row ends cannot be drawn as planned
      - ``mirror_row`` for 1 : 2 : 7 fingers, and ``diff_pair`` with one finger a letter
      - medium
-     - Even finger counts, rows that start and end on a source, dummies on the neighbouring source net with the gate on the off rail, and refusals of odd counts and of rows that would end on a drain. Even counts alone do not give 2 : 4 : 14 a common centroid, because its units of two are 1 : 2 : 7 with two odd counts. The mirror row adds three single dummy fingers between units for it, and it refuses 2 : 2, which no row can centre, so the PMOS load mirror is 4 : 4.
-     - Tests ``row-odd-run``, ``row-single-fingers``, ``row-ends``, ``mirror-odd-ratio``, ``mirror-no-centroid``, ``mirror-ends``, ``mirror-opamp-nmos``, ``mirror-opamp-nmos-reversed``, ``cells-mirror-n`` and ``cells-mirror-p``. The diff pair is not built yet (``release1:cell:diff_pair``).
+     - Even finger counts, rows that start and end on a source, dummies on the neighbouring source net with the gate on the off rail, and refusals of odd counts and of rows that would end on a drain. Even counts alone do not give 2 : 4 : 14 a common centroid, because its units of two are 1 : 2 : 7 with two odd counts. The mirror row adds three single dummy fingers between units for it, and it refuses 2 : 2, which no row can centre, so the PMOS load mirror is 4 : 4. The diff pair takes a multiple of 4 fingers per device, in two rows of two-finger units, ABBA over BAAB, with a dummy at each row end on the tail and its gate on VSS.
+     - Tests ``row-odd-run``, ``row-single-fingers``, ``row-ends``, ``mirror-odd-ratio``, ``mirror-no-centroid``, ``mirror-ends``, ``mirror-opamp-nmos``, ``mirror-opamp-nmos-reversed``, ``cells-mirror-n``, ``cells-mirror-p``, ``pair-eight``, ``pair-four``, ``pair-twelve``, ``pair-fingers-six``, ``pair-fingers-two``, ``pair-cell-pair-n``, ``pair-cell-pair-n-small`` and ``pair-every-drawn``. pair_n and pair_n_small pass signoff drc, lvs and pex and the kit's KLayout LVS.
    * - 8
      - Stand-alone primitive cells have no ties
      - signoff drc and lvs on a diff pair or mirror row cell alone
      - medium
      - Each primitive is signed off inside a guard ring of its type, with the body pin in its schematic
-     - ``signoff run signoff/opamp.toml``, drc and lvs of mirror_n (ptap ring) and mirror_p (ntap ring), both passed
+     - ``signoff run signoff/opamp.toml``, drc and lvs of mirror_n, mirror_n_small, pair_n and pair_n_small (ptap ring) and mirror_p and mirror_p_long (ntap ring), all passed
    * - 9
      - A 2% agreement cannot hold for mismatch figures or different extractions
      - Comparing CACE with signoff at the typical corner

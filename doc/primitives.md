@@ -23,6 +23,20 @@ The op-amp's NMOS mirror, M8 : M5 : M7 = 2 : 4 : 14 fingers, is 1 : 2 : 7 units.
 
 Two devices of one unit each, such as M3 : M4 = 2 : 2, can never share a centroid in one row, so the generator refuses 2 : 2. The PMOS load mirror is drawn as 4 : 4 fingers of half the width instead, `DAABBBBAAD`, which keeps W = 8 um a side.
 
+## Differential pair
+
+`ardmesh::diff_pair` draws two matched devices of one type with a common source, on a common centroid in x and y. It takes the fingers per device, the finger width and length, the two drain nets, the two gate nets, the source net and the off rail of the dummies.
+
+The fingers come in units of two that share a drain, as in the mirror. Each device puts half of its fingers in each of two rows. The upper row orders its units A B B A and repeats, and the lower row swaps A and B, so wherever A sits in one row, B sits in the other. Both centroids then fall on the middle of the pair. For 8 fingers per device the rows are `DAABBBBAAD` over `DBBAAAABBD`, and for 4 they are `DAABBD` over `DBBAAD`. A count that is not a multiple of 4 is refused, because a row would need an odd finger of a device or more of one device than the other.
+
+Each row ends in a dummy on the source net with its gate on the off rail, so the pair's dummies sit on the tail and VSS and are kept by both LVS runs.
+
+Each row is a device row with its own Metal2 tracks. We flip the lower row, so the diffusion tracks of both rows lie between them and the gate tracks outside. A Metal1 riser with a via at each end joins each net's two tracks. A's drain and gate risers sit left of the rows and B's right, at the same distance from the track ends, so both devices get the same Metal1 area, Metal2 area and via count. The tests measure this on the drawn cell, and a copy of the generator with B's gate riser moved one step out, applied from `tests/cases/pair_unequal_wiring.patch`, must be caught. The pair returns two tracks for each net, one by each row.
+
+The drain tracks run side by side between the rows and the gate tracks side by side outside them. In pair_n this couples FA to FB by 7.1 fF and INP to INN by 5.1 fF, and the two drains see 0.99 and 0.87 fF to VSS because their risers have different neighbours.
+
+![pair_n](pictures/pair_n.png)
+
 ## Guard ring
 
 `ardmesh::guard_ring` draws a closed ptap ring (psd, to VSS) or an ntap ring (nsd in NWell, to VDD) around a clear box. The contact strip runs the whole length of every side, through the corners, so no tie Activ lies more than a contact pitch from a contact (LU.d1 allows 6 um). Its Metal1 is 0.30 um wide, which stays under the 0.3 um width of M1.e. An ntap ring's NWell covers the ring with NW.e to spare and the whole box inside it.
@@ -37,8 +51,10 @@ Two devices of one unit each, such as M3 : M4 = 2 : 2, can never share a centroi
 | mirror_p | N1, N2, VDD | M3 (diode), M4, 2 dummies | 4 : 4, dummies 1 each | 2 um / 1 um |
 | mirror_n_small | IBIAS, TAIL, OUT, VSS | as mirror_n | as mirror_n | 1 um / 0.13 um |
 | mirror_p_long | N1, N2, VDD | as mirror_p | as mirror_p | 4 um / 2 um |
+| pair_n | INP, INN, FB, FA, TAIL, VSS | M1 (gate INP, drain FB), M2 (gate INN, drain FA), 4 dummies | 8 : 8 in two rows, dummies 1 each | 1 um / 1 um |
+| pair_n_small | as pair_n | as pair_n | 4 : 4 in two rows, dummies 1 each | 1 um / 0.5 um |
 
-The widths and lengths of mirror_n and mirror_p are the op-amp's provisional sizes until the sizing study sets them. mirror_n_small and mirror_p_long prove the same primitives at one more size each, at the shortest length and at a long one.
+The widths and lengths of mirror_n and mirror_p are the op-amp's provisional sizes from before the sizing study. pair_n is the op-amp's input pair as doc/sizing.md sizes it. mirror_n_small, mirror_p_long and pair_n_small prove the same primitives at one more size each.
 
 ## Results
 
@@ -50,6 +66,8 @@ These figures come from `make` on this machine, with `signoff run signoff/opamp.
 | mirror_p | no violation | 4 devices and 3 ports match | matched | 148.71 um² | 16.82 fF |
 | mirror_n_small | no violation | 8 devices and 4 ports match | matched | 122.87 um² | 20.83 fF |
 | mirror_p_long | no violation | 4 devices and 3 ports match | matched | 285.41 um² | 29.41 fF |
+| pair_n | no violation | 6 devices and 6 ports match | matched | 244.75 um² | 39.43 fF |
+| pair_n_small | no violation | 6 devices and 6 ports match | matched | 138.25 um² | 19.57 fF |
 
 ## The kit's KLayout LVS and dummies
 
