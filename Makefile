@@ -4,7 +4,7 @@ export PDK := ihp-sg13g2
 
 MAGIC_RC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 MAGIC := magic -dnull -noconsole -rcfile $(MAGIC_RC)
-CELLS := mirror_n mirror_p mirror_n_small mirror_p_long pair_n pair_n_small
+CELLS := mirror_n mirror_p mirror_n_small mirror_p_long pair_n pair_n_small cc_cap cap_binary
 LIBRARY := $(wildcard lib/ardmesh/*.tcl)
 NETLISTS := $(CELLS) opamp
 

@@ -39,7 +39,7 @@ First review
      - KLayout LVS on any cell with dummies
      - high
      - Every schematic lists its dummies on their real nets. ``make klayout-lvs`` runs the kit's deck on every built GDS and fails CI on a mismatch.
-     - ``make klayout-lvs`` on mirror_n and mirror_p, both matched. In our runs the deck purges an all-one-net device only where its tie is in the same cell, so rows and rings stay in separate cells (doc/primitives.md). The op-amp's run is pending (``release1:lvs:klayout``).
+     - ``make klayout-lvs`` on every built cell, all matched. It includes cap_binary, whose ring of 20 dummies the deck keeps and matches as one device of m = 20. In our runs the deck purges an all-one-net device only where its tie is in the same cell, so rows and rings stay in separate cells, and each cap unit is an instance of a unit cell whose plates meet only in the array (doc/primitives.md). The op-amp's run is pending (``release1:lvs:klayout``).
    * - 5
      - A wrapped phase reads the op-amp without Cc as stable
      - The Miller-cap fault, about 350 degrees read from a wrapped phase
@@ -63,7 +63,7 @@ First review
      - signoff drc and lvs on a diff pair or mirror row cell alone
      - medium
      - Each primitive is signed off inside a guard ring of its type, with the body pin in its schematic
-     - ``signoff run signoff/opamp.toml``, drc and lvs of mirror_n, mirror_n_small, pair_n and pair_n_small (ptap ring) and mirror_p and mirror_p_long (ntap ring), all passed
+     - ``signoff run signoff/opamp.toml``, drc and lvs of mirror_n, mirror_n_small, pair_n and pair_n_small (ptap ring) and mirror_p and mirror_p_long (ntap ring), all passed. cc_cap and cap_binary have no ring, because they hold no diffusion and cap_cmim has no body, and pass drc and lvs without one.
    * - 9
      - A 2% agreement cannot hold for mismatch figures or different extractions
      - Comparing CACE with signoff at the typical corner

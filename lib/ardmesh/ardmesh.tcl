@@ -2,7 +2,7 @@ namespace eval ardmesh {
     variable here [file dirname [file normalize [info script]]]
 }
 
-foreach part {rules check paint row mirror ring route pair} {
+foreach part {rules check paint row mirror ring route pair cmim} {
     source [file join $ardmesh::here $part.tcl]
 }
 

@@ -1,4 +1,4 @@
-# Values from the kit's DRC rule values, in microns, each under its rule name.
+# Values from the kit's DRC rule values, each under its rule name, in microns except the areas MIM.f and MIM.g in square microns.
 namespace eval ardmesh {
     variable rules [dict create \
         grid    0.005 \
@@ -23,6 +23,20 @@ namespace eval ardmesh {
         V1.a    0.19 \
         V1.b    0.22 \
         V1.c    0.01 \
+        M5.b    0.21 \
+        M5.f    0.60 \
+        TV1.a   0.42 \
+        TV1.c   0.10 \
+        TV1.d   0.42 \
+        TM1.a   1.64 \
+        TM1.b   1.64 \
+        MIM.a   1.14 \
+        MIM.b   0.60 \
+        MIM.c   0.60 \
+        MIM.d   0.36 \
+        MIM.e   0.60 \
+        MIM.f   1.30 \
+        MIM.g   5625.0 \
         NW.a    0.62 \
         NW.c    0.31 \
         NW.e    0.24 \

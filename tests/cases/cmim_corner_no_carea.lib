@@ -1,0 +1,6 @@
+* A corner library whose typical section has lost cap_carea
+.LIB cap_typ
+.param cap_cpara  = 1.0
+
+.include capacitors_mod.lib
+.ENDL cap_typ

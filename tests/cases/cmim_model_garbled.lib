@@ -1,0 +1,2 @@
+* A model library whose CJSW is no number
+.model cmim_core C (TC1=3.6E-6 TC2=2E-9 TNOM=27 CJ=cap_carea CJSW=4O0E-18)

@@ -1,6 +1,6 @@
 # Ardmesh
 
-Ardmesh is a Tcl library of Magic layout primitives for IHP SG13G2, and the analog blocks that prove it. The primitives draw rows of sg13_lv_nmos and sg13_lv_pmos fingers with shared diffusion, current mirrors in one row with dummies, and guard rings. The common-centroid differential pair, the cap_cmim array and the two-stage Miller op-amp follow. What is not built yet is listed in `signoff/pending`.
+Ardmesh is a Tcl library of Magic layout primitives for IHP SG13G2, and the analog blocks that prove it. The primitives draw rows of sg13_lv_nmos and sg13_lv_pmos fingers with shared diffusion, current mirrors in one row with dummies, and guard rings. They also draw the common-centroid differential pair and the cap_cmim array, and the two-stage Miller op-amp follows. What is not built yet is listed in `signoff/pending`.
 
 ## Two commands
 
@@ -8,7 +8,7 @@ On a fresh machine of the project's kind, from a clone:
 
 ```
 make          # builds every layout and netlist, signs off, runs the kit's KLayout LVS, writes the datasheet
-make test     # our own tests of the primitives, the benches' measurements, the tables and the sizing script
+make test     # our own tests of the primitives, the benches' measurements, the tables and the sizing and crossings scripts
 ```
 
 `.ci/run` does the same from nothing. It installs the Debian packages, runs `make test` and `make`, and prints `signoff/pending` and the time of each step.
@@ -55,6 +55,8 @@ The EDA tools come with the machine's image and are newer than Debian's packages
 | --- | --- |
 | `ardmesh::device_row` | one row of fingers from a pattern such as `DAABBAAD`, with Metal2 tracks for gate nets above and diffusion nets below |
 | `ardmesh::mirror_row` | devices of one gate and source net in one row, on a common centroid, with a dummy at each end |
+| `ardmesh::diff_pair` | two matched devices with a common source on a common centroid, in two rows ABBA over BAAB, with dummies at the row ends |
+| `ardmesh::cmim_array` | a grid of equal cap_cmim units given to groups by a pattern, with an optional ring of dummy units |
 | `ardmesh::guard_ring` | a closed ptap ring or an ntap ring in NWell around a box, contacted along its whole length |
 | `ardmesh::enclose` | a primitive inside a guard ring of its type, as a stand-alone cell with its ports labelled |
 | `ardmesh::wire`, `ardmesh::via_stack`, `ardmesh::place` | routing and placement helpers |

@@ -37,6 +37,24 @@ The drain tracks run side by side between the rows and the gate tracks side by s
 
 ![pair_n](pictures/pair_n.png)
 
+## Cap array
+
+`ardmesh::cmim_array` draws a grid of equal cap_cmim units from a pattern of group letters, one string a row with the top row first, and the top and bottom nets of each group. A unit is a MIM on a Metal5 plate that encloses it by 0.6 um (MIM.c), with its TopMetal1 plate over it and Vmim cuts 0.36 um inside its edge (MIM.d). Magic and the kit's KLayout LVS both extract it as cap_cmim. Every unit is an instance of one unit cell. With a net for `-dummy`, a ring of dummy units surrounds the grid, with both plates on that net.
+
+- Columns are 1.8 um apart, which is two Metal5 rims and the wide-line space of M5.f. Rows sit on one pitch, so the centroids follow the pattern exactly.
+- The channel above a row holds a TopMetal1 strap for each top net of the row, 1.64 um wide at a 3.28 um pitch (TM1.a, TM1.b). The channel below it holds a Metal5 strap for each bottom net. The net with the most units in the row takes the nearest strap, which its units reach straight on their plate's metal. A unit of another net reaches its strap over a jumper, on Metal5 under the top straps or on Metal4 under the bottom straps. A group's top plates are joined on TopMetal1 and its bottom plates on Metal5.
+- Every strap runs left to a Metal4 trunk of its net. The top trunks sit nearest the array and the bottom trunks beyond them, which keeps the coupling between a group's two trunks low.
+- A dummy ties its top plate to its own bottom plate through TopVia1, so it needs only a bottom strap. Its plates meet only in the array cell, so the kit's KLayout LVS keeps it.
+- A unit under 1.14 um in width or length (MIM.a), under 1.3 um² (MIM.f) or over 5625 um² (MIM.g), or off the 5 nm grid, is refused. So are rows of unequal length, a group with no unit, a letter that names no group and a group with both plates on one net. Nothing is drawn then. A 1.14 um square misses MIM.f at 1.2996 um², so the smallest square unit is 1.145 um.
+
+`ardmesh::cmim_cell` puts an array in a new top cell and labels each net as a port on its first strap. A cap array holds no diffusion and cap_cmim has no body, so the cap cells need no guard ring.
+
+cc_cap is the op-amp's Cc: four 8.5 um units from NZ (top, to Rz) to OUT (bottom). It has the area of the 17 um square in doc/sizing.md but twice its edge, so it holds 438.94 fF at typical against 436.2 fF.
+
+cap_binary holds groups of 1, 1, 2, 4 and 8 units of 5 um (38.3 fF each), in the pattern `EDDE EACE ECBE EDDE`, inside a ring of 20 dummies on VSS. C, D and E share the centre. A and B cannot share a centroid, since each is a single unit in a grid of whole units, so they sit point-symmetric about the centre. Their test `cmim-binary-centroids` fails and is listed on `signoff/pending`.
+
+![cap_binary](pictures/cap_binary.png)
+
 ## Guard ring
 
 `ardmesh::guard_ring` draws a closed ptap ring (psd, to VSS) or an ntap ring (nsd in NWell, to VDD) around a clear box. The contact strip runs the whole length of every side, through the corners, so no tie Activ lies more than a contact pitch from a contact (LU.d1 allows 6 um). Its Metal1 is 0.30 um wide, which stays under the 0.3 um width of M1.e. An ntap ring's NWell covers the ring with NW.e to spare and the whole box inside it.
@@ -53,12 +71,14 @@ The drain tracks run side by side between the rows and the gate tracks side by s
 | mirror_p_long | N1, N2, VDD | as mirror_p | as mirror_p | 4 um / 2 um |
 | pair_n | INP, INN, FB, FA, TAIL, VSS | M1 (gate INP, drain FB), M2 (gate INN, drain FA), 4 dummies | 8 : 8 in two rows, dummies 1 each | 1 um / 1 um |
 | pair_n_small | as pair_n | as pair_n | 4 : 4 in two rows, dummies 1 each | 1 um / 0.5 um |
+| cc_cap | NZ, OUT | C1 to C4 (Cc), no dummy | 4 units in 2 x 2 | 8.5 um / 8.5 um |
+| cap_binary | TA, BA, TB, BB, TC, BC, TD, BD, TE, BE, VSS | groups A to E, 20 dummies | 1 : 1 : 2 : 4 : 8 units in 4 x 4, ring of 20 | 5 um / 5 um |
 
 The widths and lengths of mirror_n and mirror_p are the op-amp's provisional sizes from before the sizing study. pair_n is the op-amp's input pair as doc/sizing.md sizes it. mirror_n_small, mirror_p_long and pair_n_small prove the same primitives at one more size each.
 
 ## Results
 
-These figures come from `make` on this machine, with `signoff run signoff/opamp.toml` and `make klayout-lvs`.
+These figures come from `make` on this machine, with `signoff run signoff/opamp.toml` and `make klayout-lvs`. The pictures in `doc/pictures` are drawn from the built layouts by `make pictures`.
 
 | Cell | DRC | LVS (signoff) | KLayout LVS | Area | Wiring capacitance |
 | --- | --- | --- | --- | --- | --- |
@@ -68,6 +88,23 @@ These figures come from `make` on this machine, with `signoff run signoff/opamp.
 | mirror_p_long | no violation | 4 devices and 3 ports match | matched | 285.41 um² | 29.41 fF |
 | pair_n | no violation | 6 devices and 6 ports match | matched | 244.75 um² | 39.43 fF |
 | pair_n_small | no violation | 6 devices and 6 ports match | matched | 138.25 um² | 19.57 fF |
+| cc_cap | no violation | 4 devices and 2 ports match | matched | 534.69 um² | 16.51 fF |
+| cap_binary | no violation | 36 devices and 11 ports match | matched | 5461.8 um² | 222.58 fF |
+
+### Capacitance of the arrays
+
+`tests/cmim.test` draws both cap cells, runs `signoff extract` on them and sums each group's capacitance in the extracted netlist at typical. It compares the sum with a hand value, units times (1.5 fF/um² times the unit's area plus 40 aF/um times its perimeter), both numbers read from the kit's model files, within 3 %. A single unit on the wrong net moves a group by at least 12.5 %.
+
+| Group | Units | By hand | Extracted | Off |
+| --- | --- | --- | --- | --- |
+| cc_cap NZ to OUT | 4 | 438.94 fF | 444.61 fF | +1.29 % |
+| cap_binary A | 1 | 38.30 fF | 38.97 fF | +1.76 % |
+| cap_binary B | 1 | 38.30 fF | 38.97 fF | +1.75 % |
+| cap_binary C | 2 | 76.60 fF | 78.05 fF | +1.90 % |
+| cap_binary D | 4 | 153.20 fF | 156.12 fF | +1.91 % |
+| cap_binary E | 8 | 306.40 fF | 311.96 fF | +1.82 % |
+
+signoff's LVS merges parallel capacitors by total area, so a unit swapped between two positions is caught only by our centroid tests.
 
 ## The kit's KLayout LVS and dummies
 
