@@ -8,10 +8,10 @@ CELLS := mirror_n mirror_p mirror_n_small mirror_p_long pair_n pair_n_small cc_c
 LIBRARY := $(wildcard lib/ardmesh/*.tcl)
 NETLISTS := $(CELLS) opamp
 
-.PHONY: all build views signoff klayout-lvs pictures datasheet test clean
+.PHONY: all build views rules signoff klayout-lvs pictures datasheet test clean
 .DELETE_ON_ERROR:
 
-all: build signoff klayout-lvs datasheet
+all: build rules signoff klayout-lvs datasheet
 
 # BUILD
 # Each step of make is timed into build/step_times.txt, which CI prints.
@@ -27,6 +27,14 @@ build/gds/%.gds: cells/%.tcl $(LIBRARY) tools/magic_run.tcl
 
 build/netlist/%.spice: xschem/%.sch xschem/xschemrc tools/netlist.sh
 	tools/netlist.sh $*
+
+# OWN RULE CHECKS
+# A cell in CELLS with no built layout fails here as a missing file.
+rules: build
+	@tools/timed.sh rules sh -c 'for cell in $(CELLS); do \
+		$${PYTHON_EXE:-python3} rules/lu_b.py build/gds/$$cell.gds $$cell || exit 1; \
+		$${PYTHON_EXE:-python3} rules/wide_space.py build/gds/$$cell.gds $$cell || exit 1; \
+	done'
 
 # SIGN-OFF
 signoff:

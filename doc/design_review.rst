@@ -109,7 +109,7 @@ The second review read the plan and the specification and simulated nothing. We 
      - Holds for the plan. ``make`` runs build, signoff, klayout-lvs and datasheet, and none of them runs our own LU.b or wide-line spacing check.
      - high
      - A ``make rules`` target that checks every built GDS, runs inside ``make`` after build, and fails CI on a violation or a missing layout
-     - Not built yet. Listed under ``release1:rules:lu_b`` and ``release1:rules:wide_space``.
+     - ``make rules``, which ``make`` runs after ``build``, measures LU.b with ``rules/lu_b.py`` and the wide-line spacing with ``rules/wide_space.py`` on every built GDS and fails on a violation or a missing layout. Tests in ``tests/rules_lu_b.test`` and ``tests/rules_wide_space.test``, including a mirror cell with its guard ring deleted on a copy (``doc/rules.md``).
 
 Review of the cascoded first stage
 ----------------------------------

@@ -7,7 +7,7 @@ Ardmesh is a Tcl library of Magic layout primitives for IHP SG13G2, and the anal
 On a fresh machine of the project's kind, from a clone:
 
 ```
-make          # builds every layout and netlist, signs off, runs the kit's KLayout LVS, writes the datasheet
+make          # builds every layout and netlist, runs our own rule checks, signs off, runs the kit's KLayout LVS, writes the datasheet
 make test     # our own tests of the primitives, the benches' measurements, the tables and the sizing and crossings scripts
 ```
 
@@ -46,7 +46,8 @@ The EDA tools come with the machine's image and are newer than Debian's packages
 | `study` | the gm/Id tables, the sizing study and its runs, and the review decks |
 | `signoff` | the sign-off configuration, the locked limits and the pending list |
 | `tests` | tcltest cases, run by `make test` |
-| `tools` | the netlister, the KLayout LVS run and the Magic script runner |
+| `rules` | our own LU.b and wide-line spacing checks, which `make rules` runs on every built layout (doc/rules.md) |
+| `tools` | the netlister, the KLayout LVS run, the Magic script runner and the picture script |
 | `doc` | design notes, the review table and CI times |
 
 ## The primitives
