@@ -1,10 +1,10 @@
-import json
 import math
-import os
 import sys
 import xml.etree.ElementTree as tree
 
 import klayout.db as db
+
+from kit import Undecided, kit_path, read_cell, rule_values
 
 RULE = "LU.b"
 CIRCLE_POINTS = 1024
@@ -20,26 +20,17 @@ LAYERS = {
 NEEDED_FOR_TIES = ("psd", "cont", "metal1")
 
 
-class Undecided(Exception):
-    pass
-
-
 # KIT FILES
-def kit_folder():
-    return os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2", "libs.tech", "klayout", "tech")
-
-
 def kit_limit():
-    path = os.path.join(kit_folder(), "drc", "rule_decks", "sg13g2_tech_default.json")
+    values = rule_values()
     try:
-        with open(path) as values:
-            return float(json.load(values)["drc_rules"]["LU_b"])
-    except (OSError, ValueError, KeyError, TypeError) as problem:
-        raise Undecided(f"cannot read LU_b from the kit's rule values {path}: {problem}")
+        return float(values["LU_b"])
+    except (KeyError, TypeError, ValueError) as problem:
+        raise Undecided(f"no LU_b in the kit's rule values: {problem}")
 
 
 def kit_layers():
-    path = os.path.join(kit_folder(), "sg13g2.lyp")
+    path = kit_path("sg13g2.lyp")
     try:
         properties = tree.parse(path).getroot().iter("properties")
     except (OSError, tree.ParseError) as problem:
@@ -57,20 +48,6 @@ def kit_layers():
         layer, datatype = sources[name].split("/")
         numbers[key] = (int(layer), int(datatype))
     return numbers
-
-
-# LAYOUT
-def read_cell(path, cell_name):
-    if not os.path.isfile(path):
-        raise Undecided(f"no file {path}")
-    layout = db.Layout()
-    try:
-        layout.read(path)
-    except RuntimeError as problem:
-        raise Undecided(f"cannot read {path}: {problem}")
-    if not layout.has_cell(cell_name):
-        raise Undecided(f"no cell {cell_name} in {path}")
-    return layout, layout.cell(cell_name)
 
 
 def shapes(layout, cell, number):

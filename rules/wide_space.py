@@ -1,9 +1,9 @@
 import bisect
-import json
-import os
 import sys
 
 import klayout.db as db
+
+from kit import Undecided, kit_path, read_cell, rule_values
 
 # The kit spells a rule M1_e in its values file and M1.e in its deck and reports. Metal2 to
 # Metal5 share the Mn values and are reported per layer, M2.e to M5.e, as the deck does.
@@ -22,20 +22,7 @@ CHECKS = [
 ]
 
 
-def cannot_judge(message):
-    print(f"wide_space: cannot judge, {message}")
-    sys.exit(2)
-
-
 # KIT FILES
-def kit_file(*parts):
-    root = os.environ.get("PDK_ROOT", "/opt/pdk")
-    path = os.path.join(root, "ihp-sg13g2", "libs.tech", "klayout", "tech", *parts)
-    if not os.path.isfile(path):
-        cannot_judge(f"no kit file {path}")
-    return path
-
-
 def drawing_layers(path):
     layers = {}
     with open(path) as stream:
@@ -47,14 +34,6 @@ def drawing_layers(path):
             if "NET" in purposes.split(",") and name not in layers:
                 layers[name] = (int(number), int(datatype))
     return layers
-
-
-def rule_values(path):
-    try:
-        with open(path) as stream:
-            return json.load(stream)["drc_rules"]
-    except (OSError, ValueError, KeyError) as error:
-        cannot_judge(f"unreadable rule values {path}: {error}")
 
 
 # EDGES
@@ -137,60 +116,62 @@ def location(axis, near, far, run_low, run_high, unit):
 
 
 # ARGUMENTS
-if len(sys.argv) != 3:
-    print("usage: wide_space.py LAYOUT.gds CELL")
-    sys.exit(2)
-gds, cell_name = sys.argv[1:]
-if not os.path.isfile(gds):
-    cannot_judge(f"no layout {gds}")
-
-layers = drawing_layers(kit_file("sg13g2.map"))
-values = rule_values(kit_file("drc", "rule_decks", "sg13g2_tech_default.json"))
-
-layout = db.Layout()
-try:
-    layout.read(gds)
-except RuntimeError as error:
-    cannot_judge(f"unreadable layout {gds}: {error}")
-cell = layout.cell(cell_name)
-if cell is None:
-    cannot_judge(f"no cell {cell_name} in {gds}")
-unit = layout.dbu
-
-
-def in_units(key):
+def in_units(values, key, unit):
     if key not in values:
-        cannot_judge(f"no value {key} in the kit's rule values")
+        raise Undecided(f"no value {key} in the kit's rule values")
     return int(round(float(values[key]) / unit))
 
 
 # CHECKS
-count = 0
-checked = 0
-for layer_name, rule, key in CHECKS:
-    if layer_name not in layers:
-        cannot_judge(f"no drawing layer {layer_name} in the kit's layer map")
-    space, width, run = in_units(key), in_units(key + "_w"), in_units(key + "_cr")
-    if width % 2:
-        cannot_judge(f"{rule} width {width} database units cannot be halved on the grid")
-    index = layout.find_layer(*layers[layer_name])
-    if index is None:
-        continue
-    metal = db.Region(cell.begin_shapes_rec(index)).merged()
-    if metal.is_empty():
-        continue
-    checked += 1
-    metal_edges = facing_edges(metal)
-    if metal_edges is None:
-        cannot_judge(f"{layer_name} of {cell_name} has an edge off the axes, we measure Manhattan lines only")
-    for axis, near, far, run_low, run_high in violations(metal, metal_edges, width, space, run):
-        x, y = location(axis, near, far, run_low, run_high, unit)
-        print(f"{rule} {layer_name} at ({x:.3f}, {y:.3f}) um: space {(far - near) * unit:.3f} um, "
-              f"run {(run_high - run_low) * unit:.3f} um, limit {space * unit:.3f} um "
-              f"beside a line wider than {width * unit:.3f} um over a run above {run * unit:.3f} um")
-        count += 1
+def judge(gds, cell_name):
+    layers = drawing_layers(kit_path("sg13g2.map"))
+    values = rule_values()
+    layout, cell = read_cell(gds, cell_name)
+    unit = layout.dbu
+    count = 0
+    checked = 0
+    for layer_name, rule, key in CHECKS:
+        if layer_name not in layers:
+            raise Undecided(f"no drawing layer {layer_name} in the kit's layer map")
+        space, width, run = (in_units(values, name, unit) for name in (key, key + "_w", key + "_cr"))
+        if width % 2:
+            raise Undecided(f"{rule} width {width} database units cannot be halved on the grid")
+        index = layout.find_layer(*layers[layer_name])
+        if index is None:
+            continue
+        metal = db.Region(cell.begin_shapes_rec(index)).merged()
+        if metal.is_empty():
+            continue
+        checked += 1
+        metal_edges = facing_edges(metal)
+        if metal_edges is None:
+            raise Undecided(f"{layer_name} of {cell_name} has an edge off the axes, we measure Manhattan lines only")
+        for axis, near, far, run_low, run_high in violations(metal, metal_edges, width, space, run):
+            x, y = location(axis, near, far, run_low, run_high, unit)
+            print(f"{rule} {layer_name} at ({x:.3f}, {y:.3f}) um: space {(far - near) * unit:.3f} um, "
+                  f"run {(run_high - run_low) * unit:.3f} um, limit {space * unit:.3f} um "
+                  f"beside a line wider than {width * unit:.3f} um over a run above {run * unit:.3f} um")
+            count += 1
 
-if checked == 0:
-    cannot_judge(f"{cell_name} has no shape on Metal1 to Metal5 or TopMetal2")
-print(f"wide_space: {cell_name}, {count} violation{'' if count == 1 else 's'}")
-sys.exit(1 if count else 0)
+    if checked == 0:
+        raise Undecided(f"{cell_name} has no shape on Metal1 to Metal5 or TopMetal2")
+    print(f"wide_space: {cell_name}, {count} violation{'' if count == 1 else 's'}")
+    return 1 if count else 0
+
+
+def main(arguments):
+    if len(arguments) != 2:
+        print("usage: wide_space.py LAYOUT.gds CELL")
+        return 2
+    try:
+        return judge(*arguments)
+    except Undecided as problem:
+        print(f"wide_space: cannot judge, {problem}")
+        return 2
+    except Exception as problem:
+        print(f"wide_space: cannot judge, the check failed with {type(problem).__name__}: {problem}")
+        return 2
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))

@@ -96,7 +96,7 @@ test lub-no-kit {without the kit's layer file nothing is judged} -setup lub::dra
 
 # RING DELETED
 # The patch deletes the guard ring on a copy of the library, and mirror_n is built from the
-# copy in its own Magic, so the product files and the session's cells stay as they were.
+# copy in its own Magic, so the product files and the cells this Magic has loaded stay as they were.
 test lub-ring-deleted {mirror_n built without its guard ring is flagged} -setup {
     set copy [file join [pwd] lub_ring_deleted]
     file delete -force $copy

@@ -242,11 +242,7 @@ proc ardmesh::cmim_array {cell args} {
 
     # UNIT CELL
     set unit_cell ${cell}_unit
-    foreach name [list $cell $unit_cell] {
-        if {[lsearch -exact [cellname list allcells] $name] >= 0} {
-            error "ardmesh: cell $name is drawn already in this run"
-        }
-    }
+    unused_cells [list $cell $unit_cell]
     new_cell $unit_cell
     paint_box metal5 -$rim -$rim [expr {$w + $rim}] [expr {$l + $rim}]
     paint_box metal6 -$extend_x -$extend_y [expr {$w + $extend_x}] [expr {$l + $extend_y}]

@@ -15,10 +15,17 @@ proc ardmesh::label_box {text layer bounds} {
     port make
 }
 
-proc ardmesh::new_cell {name} {
-    if {[lsearch -exact [cellname list allcells] $name] >= 0} {
-        error "ardmesh: cell $name is drawn already in this run"
+# A primitive that draws several cells checks all their names before it draws the first.
+proc ardmesh::unused_cells {names} {
+    foreach name $names {
+        if {[lsearch -exact [cellname list allcells] $name] >= 0} {
+            error "ardmesh: cell $name is drawn already in this run"
+        }
     }
+}
+
+proc ardmesh::new_cell {name} {
+    unused_cells [list $name]
     load $name -silent
     box values 0 0 0 0
 }

@@ -49,11 +49,7 @@ proc ardmesh::pair_check {settings} {
     if {[llength [lsort -unique $names]] != 6} {
         error "ardmesh: nets: the drains, gates, source and rail must be six different nets, and '$names' repeats one"
     }
-    foreach cell_name [list $cell ${cell}_upper ${cell}_lower] {
-        if {[lsearch -exact [cellname list allcells] $cell_name] >= 0} {
-            error "ardmesh: cell $cell_name is drawn already in this run"
-        }
-    }
+    unused_cells [list $cell ${cell}_upper ${cell}_lower]
 }
 
 proc ardmesh::flip_box {bounds offset} {

@@ -1,6 +1,6 @@
 # Own rule checks
 
-We measure two of the kit's rules in scripts of our own, because the kit's deck judges one of them too loosely and misses a case of the other. `make rules` runs both on every layout that `make build` writes, and `make` runs it after the build, so CI fails on a violation or on a missing layout. Both scripts run on the klayout module in `PYTHON_EXE`, take a GDS and its top cell, read the layer numbers and rule values from the kit's files when they run, and exit 0 when clean, 1 on a violation and 2 when they cannot judge.
+We measure two of the kit's rules in scripts of our own, because the kit's deck judges one of them too loosely and misses a case of the other. `make rules` runs both on every layout that `make build` writes, and `make` runs it after the build, so CI fails on a violation or on a missing layout. Both scripts run on the klayout module in `PYTHON_EXE`, take a GDS and its top cell, read the layer numbers and rule values from the kit's files when they run, both through `rules/kit.py`, which also reads the layout, and exit 0 when clean, 1 on a violation and 2 when they cannot judge.
 
 ## LU.b, substrate ties
 
