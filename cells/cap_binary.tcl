@@ -1,10 +1,9 @@
 lappend auto_path [file join [pwd] lib]
 package require ardmesh
 
-# Groups of 1, 1, 2, 4 and 8 units of 5 um. C, D and E share the centre. A and B, one unit
-# each, cannot share any point, so they sit on the diagonal through the centre, point-symmetric about it.
-set array [ardmesh::cmim_array cap_binary_array -unit 5.0 -pattern {EDDE EACE ECBE EDDE} \
-    -nets {A {top TA bottom BA} B {top TB bottom BB} C {top TC bottom BC} D {top TD bottom BD} E {top TE bottom BE}} \
-    -dummy VSS]
+# Groups of 2, 2, 4, 8 and 16 units of 5 um on one top plate T, each unit paired with one
+# point-symmetric about the centre, so that all five centroids fall on it. E takes the even squares.
+set array [ardmesh::cmim_common cap_binary_array -unit 5.0 -pattern {EDECEDED DEBEAECE ECEAEBED DEDECEDE} \
+    -top T -bottoms {A BA B BB C BC D BD E BE} -dummy VSS]
 set cell [ardmesh::cmim_cell cap_binary $array]
 ardmesh::write_cell cap_binary

@@ -39,7 +39,7 @@ First review
      - KLayout LVS on any cell with dummies
      - high
      - Every schematic lists its dummies on their real nets. ``make klayout-lvs`` runs the kit's deck on every built GDS and fails CI on a mismatch.
-     - ``make klayout-lvs`` on every built cell, all matched. It includes cap_binary, whose ring of 20 dummies the deck keeps and matches as one device of m = 20. In our runs the deck purges an all-one-net device only where its tie is in the same cell, so rows and rings stay in separate cells, and each cap unit is an instance of a unit cell whose plates meet only in the array (doc/primitives.md). The op-amp's run is pending (``release1:lvs:klayout``).
+     - ``make klayout-lvs`` on every built cell, all matched. It includes cap_binary, whose ring of 28 dummies the deck keeps and matches as one device of m = 28. In our runs the deck purges an all-one-net device only where its tie is in the same cell, so rows and rings stay in separate cells, and each cap unit is an instance of a unit cell whose plates meet only in the array (doc/primitives.md). The op-amp's run is pending (``release1:lvs:klayout``).
    * - 5
      - A wrapped phase reads the op-amp without Cc as stable
      - The Miller-cap fault, about 350 degrees read from a wrapped phase
@@ -156,4 +156,26 @@ The review of the cascoded first stage read the changed plan, and we simulated e
      - high
      - Every NMOS mirror device sees a drain voltage close to its reference's, so that each branch tracks IBIAS within about 8 %
      - The tracking table of ``doc/crossings.md``. The fold sources, the vbp leg, the PMOS follower and M7's reference stay within 8 %, but I(M7)/IBIAS spreads by 36 % and the tail by 22 %, so the case still holds and stays listed under ``release1:study:crossings``. Every binding row passes at all seven conditions with that spread.
+
+Repairs of the primitives and rule checks
+-----------------------------------------
+
+A review of the primitives and of our own rule checks found two parts that could not serve the next release or layouts from elsewhere.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 20 30 8 30 30
+
+   * - #
+     - Case
+     - What we found
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - cap_binary cannot put its five groups on one centroid
+     - Groups of 1, 1, 2, 4 and 8 whole units in a 4 x 4 grid. A one-unit group has its centroid at its own unit, so A and B sat apart, point-symmetric about the centre, and the listed miss ``tests:cmim-binary-centroids`` stood. Each group also had its own top plate, while the compute-in-memory column sums all units on one plate, and the TopMetal1 straps in the channels left 16.5 % of the cell as MIM.
+     - high for the next release
+     - ``ardmesh::cmim_common`` draws the array on one TopMetal1 top plate with a bottom plate for each group, and refuses a pattern with any group's centroid off the centre. cap_binary holds 2, 2, 4, 8 and 16 units of 5 um in 4 x 8, each unit paired with one at its mirror point, inside a ring of 28 dummies, with 46.3 % of its bounding box as MIM (doc/primitives.md).
+     - Tests ``cmim-binary-centroids``, which now passes and is off ``signoff/pending``, ``cmim-binary-point-symmetric``, ``cmim-binary-density``, ``cmim-binary-farads`` and ``cmim-binary-wrong-unit`` in ``tests/cmim.test``, and the refusals ``cmim-common-off-centre`` and ``cmim-common-off-centre-rows``. cap_binary passes signoff drc, lvs and pex, the kit's KLayout LVS and ``make rules``.
 

@@ -1,5 +1,6 @@
 namespace eval cmim {
-    variable binary_nets {A {top TA bottom BA} B {top TB bottom BB} C {top TC bottom BC} D {top TD bottom BD} E {top TE bottom BE}}
+    variable binary_nets {A {top T bottom BA} B {top T bottom BB} C {top T bottom BC} D {top T bottom BD} E {top T bottom BE}}
+    variable binary_units {2 2 4 8 16}
     variable models [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice models]
     # The wiring between a group's plates adds about 1.8 % to a 5 um unit, and a unit on the
     # wrong net moves a group by 12.5 % or more.
@@ -117,6 +118,60 @@ proc cmim::within_step {spread} {
 proc cmim::binary_pairs {} {
     variable binary_nets
     return [lmap {group plates} $binary_nets {list [dict get $plates top] [dict get $plates bottom]}]
+}
+
+# Units of a group, dummies left out, whose point reflection through the centre of all
+# units holds no unit of the same group within a grid step.
+proc cmim::unpaired {devices} {
+    if {[llength $devices] == 0} {
+        error "cmim::unpaired: no unit to judge"
+    }
+    set xs {}
+    set ys {}
+    foreach device $devices {
+        lappend xs [dict get $device x] [expr {[dict get $device x] + [dict get $device w]}]
+        lappend ys [dict get $device y] [expr {[dict get $device y] + [dict get $device l]}]
+    }
+    set sum_x [expr {[tcl::mathfunc::min {*}$xs] + [tcl::mathfunc::max {*}$xs]}]
+    set sum_y [expr {[tcl::mathfunc::min {*}$ys] + [tcl::mathfunc::max {*}$ys]}]
+    set unpaired {}
+    foreach device $devices {
+        if {[dict get $device top] eq [dict get $device bottom]} continue
+        set x [expr {$sum_x - [dict get $device x] - [dict get $device w]}]
+        set y [expr {$sum_y - [dict get $device y] - [dict get $device l]}]
+        set found 0
+        foreach other $devices {
+            if {[dict get $other top] eq [dict get $device top] && [dict get $other bottom] eq [dict get $device bottom] \
+                    && abs([dict get $other x] - $x) <= 0.005 + 1e-9 && abs([dict get $other y] - $y) <= 0.005 + 1e-9} {
+                set found 1
+                break
+            }
+        }
+        if {!$found} {
+            lappend unpaired [list [dict get $device top] [dict get $device bottom] [dict get $device x] [dict get $device y]]
+        }
+    }
+    return $unpaired
+}
+
+# MIM area of the flattened cell over its bounding box.
+proc cmim::density {cell} {
+    set area 0.0
+    foreach device [devices $cell] {
+        set area [expr {$area + [dict get $device w] * [dict get $device l]}]
+    }
+    load $cell -silent
+    select top cell
+    units microns
+    lassign [box size] width height
+    if {![string is double -strict $width] || $width <= 0 || $height <= 0} {
+        error "cmim::density: cell $cell has no bounding box"
+    }
+    return [expr {$area / ($width * $height)}]
+}
+
+proc cmim::dense_enough {density} {
+    return [expr {$density >= 0.40 - 1e-12}]
 }
 
 # MODEL PARAMETERS
@@ -385,6 +440,58 @@ test cmim-drawn-twice {a second array of one name is refused} -body {
     refusal {cmim::draw cmim_twice}
 } -match glob -result {*cell cmim_twice is drawn already in this run*}
 
+# COMMON PLATE ARRAY
+proc cmim::common {cell args} {
+    set settings [dict merge {-unit 5.0 -pattern {AB BA} -top T -bottoms {A BA B BB} -dummy VSS} $args]
+    return [ardmesh::cmim_common $cell {*}$settings]
+}
+
+test cmim-common-off-centre {a group whose centroid is off the array's centre is refused and nothing is drawn} -body {
+    list [refusal {cmim::common cmim_common_off -pattern {AB AB}}] [cmim::nothing_drawn cmim_common_off]
+} -match glob -result {{*centroid of group A is off the centre of the array (point symmetry)*} 1}
+
+test cmim-common-off-centre-rows {a group off the centre in y alone is refused} -body {
+    refusal {cmim::common cmim_common_off_rows -pattern {AA BB}}
+} -match glob -result {*centroid of group A is off the centre*}
+
+test cmim-common-shared-bottom {two groups on one bottom net are refused} -body {
+    refusal {cmim::common cmim_common_shared -bottoms {A X B X}}
+} -match glob -result {*groups A and B share the bottom net X*}
+
+test cmim-common-bottom-on-top {a group whose bottom net is the common plate is refused} -body {
+    refusal {cmim::common cmim_common_short -bottoms {A T B BB}}
+} -match glob -result {*group A has both plates on T, which shorts it*}
+
+test cmim-common-dummy-on-top {a dummy ring on the common plate is refused} -body {
+    list [refusal {cmim::common cmim_common_dummy_top -dummy T}] [refusal {cmim::common cmim_common_dummy_bottom -dummy BB}]
+} -match glob -result {{*dummy ring's net T is a plate of the array*} {*dummy ring's net BB is a plate of the array*}}
+
+test cmim-common-no-top {a common plate without a net is refused} -body {
+    refusal {cmim::common cmim_common_no_top -top {}}
+} -match glob -result {*common plate needs a net*}
+
+test cmim-common-bottoms-garbled {bottoms that are no pairs of group and net are refused} -body {
+    refusal {cmim::common cmim_common_garbled -bottoms {A}}
+} -match glob -result {*bottoms must be pairs of a group letter and its bottom net*}
+
+# A 1.145 um unit's plate is 2.345 um high, which holds four straps at 0.6 um and not five.
+test cmim-common-straps-fit {four bottom nets beside a 1.145 um unit are drawn} -body {
+    dict get [cmim::common cmim_common_four -unit 1.145 -pattern {ABCD DCBA} -bottoms {A BA B BB C BC D BD}] columns
+} -result 6
+
+test cmim-common-straps-over {five bottom nets beside a 1.145 um unit are refused and nothing is drawn} -body {
+    list [refusal {cmim::common cmim_common_five -unit 1.145 -pattern {ABCDE EDCBA} -bottoms {A BA B BB C BC D BD E BE}}] \
+        [cmim::nothing_drawn cmim_common_five]
+} -match glob -result {{*5 straps at a 0.6 um pitch do not fit beside a plate 2.345 um high*} 1}
+
+test cmim-common-small {a small common-plate array puts both groups on T, on one centroid, inside a ring of 12 dummies} -body {
+    ardmesh::cmim_cell cmim_common_small [cmim::common cmim_common_small_array]
+    set devices [cmim::devices cmim_common_small]
+    set groups [cmim::groups $devices]
+    list [lmap pair {{T BA} {T BB} {VSS VSS}} {llength [dict get $groups $pair]}] [dict size $groups] \
+        [cmim::within_step [cmim::spread $groups {{T BA} {T BB}}]] [cmim::unpaired $devices]
+} -result {{2 2 12} 3 1 {}}
+
 # CENTROID LIMIT
 proc cmim::unit_at {x top bottom} {
     return [dict create x $x y 0.0 w 5.0 l 5.0 top $top bottom $bottom]
@@ -407,6 +514,36 @@ test cmim-centroid-past-step {groups 7.5 nm apart do not coincide, in both order
 test cmim-centroid-missing-group {a group with no unit read back cannot be judged} -body {
     refusal {cmim::spread [cmim::groups [list [cmim::unit_at 1.0 TA BA]]] {{TA BA} {TB BB}}}
 } -match glob -result {*no unit has the plates TB BB*}
+
+proc cmim::unit_on {x bottom} {
+    set top [expr {$bottom eq "VSS" ? "VSS" : "T"}]
+    return [dict create x $x y 0.0 w 5.0 l 5.0 top $top bottom $bottom]
+}
+
+# Dummies at 0 and 30 um hold the centre at 17.5 um.
+test cmim-unpaired-step {a unit one grid step off its mirror point passes and 7.5 nm off fails, in both orders} -body {
+    set ends [list [cmim::unit_on 0.0 VSS] [cmim::unit_on 30.0 VSS]]
+    list [cmim::unpaired [list {*}$ends [cmim::unit_on 10.0 BA] [cmim::unit_on 20.005 BA]]] \
+        [cmim::unpaired [list {*}$ends [cmim::unit_on 20.005 BA] [cmim::unit_on 10.0 BA]]] \
+        [llength [cmim::unpaired [list {*}$ends [cmim::unit_on 10.0 BA] [cmim::unit_on 20.0075 BA]]]] \
+        [llength [cmim::unpaired [list {*}$ends [cmim::unit_on 20.0075 BA] [cmim::unit_on 10.0 BA]]]]
+} -result {{} {} 2 2}
+
+test cmim-unpaired-group {a mirror point held by another group fails} -body {
+    cmim::unpaired [list [cmim::unit_on 0.0 VSS] [cmim::unit_on 30.0 VSS] [cmim::unit_on 10.0 BA] [cmim::unit_on 20.0 BB]]
+} -result {{T BA 10.0 0.0} {T BB 20.0 0.0}}
+
+test cmim-unpaired-dummies {a dummy needs no partner} -body {
+    cmim::unpaired [list [cmim::unit_on 0.0 VSS] [cmim::unit_on 25.0 VSS] [cmim::unit_on 30.0 VSS] [cmim::unit_on 10.0 BA] [cmim::unit_on 20.0 BA]]
+} -result {}
+
+test cmim-unpaired-none {no unit at all cannot be judged} -body {
+    refusal {cmim::unpaired {}}
+} -match glob -result {*no unit to judge*}
+
+test cmim-density-limit {a density of 0.40 passes and one just under it fails} -body {
+    list [cmim::dense_enough 0.40] [cmim::dense_enough 0.401] [cmim::dense_enough 0.3999]
+} -result {1 1 0}
 
 test cmim-ext-no-scale {an extraction without its scale line is refused} -body {
     refusal {cmim::ext_devices broken {device csubckt cap_cmim 0 180 1 181 w=1000 l=1000 "None" "TA" 1000 0 "BA" 0 1,1}}
@@ -433,29 +570,30 @@ test cmim-cc-cap-units {cc_cap holds four 8.5 um units from NZ to OUT} -body {
         [llength [dict get $groups {NZ OUT}]]
 } -result {{{NZ OUT}} {{8.5 8.5}} 4}
 
-test cmim-binary-units {cap_binary holds 1, 1, 2, 4 and 8 units and a ring of 20 dummies on VSS} -body {
+test cmim-binary-units {cap_binary holds 2, 2, 4, 8 and 16 units on T and a ring of 28 dummies on VSS} -body {
     cmim::cell cap_binary
     set groups [cmim::groups [cmim::devices cap_binary]]
-    lmap pair [list {*}[cmim::binary_pairs] {VSS VSS}] {
+    list [lmap pair [list {*}[cmim::binary_pairs] {VSS VSS}] {
         expr {[dict exists $groups $pair] ? [llength [dict get $groups $pair]] : 0}
-    }
-} -result {1 1 2 4 8 20}
+    }] [dict size $groups]
+} -result {{2 2 4 8 16 28} 6}
 
 test cmim-binary-centroids {the centroids of the five groups of cap_binary coincide within one grid step} -body {
     cmim::cell cap_binary
     cmim::within_step [cmim::spread [cmim::groups [cmim::devices cap_binary]] [cmim::binary_pairs]]
 } -result 1
 
-test cmim-binary-centroid-pairs {groups C, D and E share one centroid, and A and B sit point-symmetric about it} -body {
+test cmim-binary-point-symmetric {every unit of cap_binary has a unit of its own group at its mirror point through the centre} -body {
     cmim::cell cap_binary
-    set groups [cmim::groups [cmim::devices cap_binary]]
-    lassign [cmim::centroid [dict get $groups {TE BE}]] x y
-    lassign [cmim::centroid [dict get $groups {TA BA}]] ax ay
-    lassign [cmim::centroid [dict get $groups {TB BB}]] bx by
-    list [cmim::within_step [cmim::spread $groups {{TC BC} {TD BD} {TE BE}}]] \
-        [cmim::within_step [list [expr {abs(($ax + $bx) / 2.0 - $x)}] [expr {abs(($ay + $by) / 2.0 - $y)}]]] \
-        [cmim::within_step [cmim::spread $groups {{TA BA} {TB BB}}]]
-} -result {1 1 0}
+    cmim::unpaired [cmim::devices cap_binary]
+} -result {}
+
+# MIM of 60 units of 25 um^2 over the cell's 76.35 by 42.4 um
+test cmim-binary-density {cap_binary holds MIM on at least 40 % of its bounding box} -body {
+    cmim::cell cap_binary
+    set density [cmim::density cap_binary]
+    list [format %.3f $density] [cmim::dense_enough $density]
+} -result {0.463 1}
 
 test cmim-schematics {each schematic has one cap_cmim instance a unit, each with m=1} -body {
     lmap name {cc_cap cap_binary} {
@@ -465,7 +603,7 @@ test cmim-schematics {each schematic has one cap_cmim instance a unit, each with
         set instances [regexp -all -inline {C \{sg13g2_pr/cap_cmim.sym\}[^\}]*\}} $text]
         list [llength $instances] [llength [lsearch -all -regexp $instances {\nm=1\n}]]
     }
-} -result {{4 4} {36 36}}
+} -result {{4 4} {60 60}}
 
 # MODEL PARAMETERS
 test cmim-model-kit {the kit's typical cap_cmim has 1.5 fF per um^2 and 40 aF per um of edge} -body {
@@ -535,7 +673,49 @@ test cmim-binary-farads {each group of cap_binary from signoff extract is within
     set model [cmim::kit_model]
     set unit [expr {[dict get $model carea] * 5.0 * 5.0 + [dict get $model cjsw] * 2 * (5.0 + 5.0)}]
     set netlist [cmim::extracted cap_binary]
-    lmap pair [cmim::binary_pairs] count {1 1 2 4 8} {
+    lmap pair [cmim::binary_pairs] count $cmim::binary_units {
         cmim::agrees [cmim::group_farads $netlist $model {*}$pair] [expr {$count * $unit}]
     }
 } -result {1 1 1 1 1}
+
+# WRONG UNIT
+# The patch wires one D unit to E's strap in a copy of the library and moves that unit in
+# the copy's schematic too, so that signoff extract matches it. The copy is built in its own
+# Magic, apart from the cells this one has loaded.
+test cmim-binary-wrong-unit {a cap_binary with one D unit on E's plates fails the capacitance test in D and E only} -setup {
+    set copy [file join [pwd] cmim_wrong_unit]
+    file delete -force $copy
+    foreach folder {lib cells xschem tools signoff tests/cases} {
+        file mkdir [file join $copy $folder]
+    }
+    file copy [file join $root lib ardmesh] [file join $copy lib ardmesh]
+    file copy [file join $root cells cap_binary.tcl] [file join $copy cells]
+    foreach name {cap_binary.tcl xschemrc} {
+        file copy [file join $root xschem $name] [file join $copy xschem]
+    }
+    foreach name {cell.sh netlist.sh magic_run.tcl} {
+        file copy [file join $root tools $name] [file join $copy tools]
+    }
+    file copy [file join $root signoff opamp.limits.toml] [file join $copy signoff]
+    file copy [file join $root tests cases cmim_wrong_unit.toml] [file join $copy tests cases]
+    set here [pwd]
+} -body {
+    exec patch -s -p1 -d $copy < [file join $root tests cases cap_binary_wrong_unit.patch]
+    cd $copy
+    set rc [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech magic ihp-sg13g2.magicrc]
+    exec env MAGIC_SCRIPT=cells/cap_binary.tcl magic -dnull -noconsole -rcfile $rc \
+        [file join $copy tools magic_run.tcl] < /dev/null > [file join $copy magic.log] 2>@1
+    exec tclsh [file join $copy xschem cap_binary.tcl]
+    exec [file join $copy tools netlist.sh] cap_binary 2>@1
+    exec signoff extract [file join tests cases cmim_wrong_unit.toml] cap_binary 2>@1
+    set channel [open [file join $copy build extracted cap_binary.spice]]
+    set netlist [cmim::netlist [read $channel]]
+    close $channel
+    set model [cmim::kit_model]
+    set unit [cmim::unit_farads $model 5.0 5.0]
+    lmap pair [cmim::binary_pairs] count $cmim::binary_units {
+        cmim::agrees [cmim::group_farads $netlist $model {*}$pair] [expr {$count * $unit}]
+    }
+} -cleanup {
+    cd $here
+} -result {1 1 1 0 0}

@@ -26,3 +26,15 @@ test schematic-op-bench-devices {every device that the op bench probes is in the
     }
     list [expr {[llength $probed] / 2}] $missing
 } -result {11 {}}
+
+test schematic-cap-binary-current {the committed cap_binary.sch is what its generator writes} -body {
+    set fresh [file join $root build test cap_binary.sch]
+    exec tclsh [file join $root xschem cap_binary.tcl] $fresh
+    set channel [open $fresh]
+    set written [read $channel]
+    close $channel
+    set channel [open [file join $root xschem cap_binary.sch]]
+    set committed [read $channel]
+    close $channel
+    expr {$written eq $committed}
+} -result 1

@@ -423,3 +423,278 @@ proc ardmesh::cmim_cell {top array} {
     return [dict create cell $top array $array ports $ports bbox [dict get $array bbox] \
         width [dict get $array width] height [dict get $array height]]
 }
+
+# COMMON PLATE ARRAY
+# The charge-domain form of the array. Every group shares one top plate, a TopMetal1 mesh
+# over all units, and has a bottom plate of its own. Each unit's Metal5 plate has a tab on
+# its right with a Via4 down to a Metal4 strap of its net under the row, at a height that is
+# the same for every unit of that net. The straps run left to a Metal5 trunk of their net.
+# A dummy ring shares one Metal5 ring and one TopMetal1 ring, tied by TopVia1 on the right.
+namespace eval ardmesh {
+    variable tab_width 0.30
+}
+
+proc ardmesh::cmim_common_checks {pattern top bottoms dummy} {
+    if {$top eq ""} {
+        error "ardmesh: top: the common plate needs a net"
+    }
+    if {[llength $bottoms] == 0 || [llength $bottoms] % 2 != 0} {
+        error "ardmesh: bottoms must be pairs of a group letter and its bottom net"
+    }
+    set nets [dict create]
+    set seen [dict create]
+    dict for {group net} $bottoms {
+        if {[dict exists $seen $net]} {
+            error "ardmesh: bottoms: groups [dict get $seen $net] and $group share the bottom net $net"
+        }
+        dict set seen $net $group
+        dict set nets $group [dict create top $top bottom $net]
+    }
+    if {$dummy ne "none" && ($dummy eq $top || [dict exists $seen $dummy])} {
+        error "ardmesh: dummy: the dummy ring's net $dummy is a plate of the array"
+    }
+    set rows [cmim_grid $pattern $nets $dummy]
+
+    # POINT SYMMETRY
+    # Sums of indices stay integers, so a centroid half a pitch off is not lost to rounding.
+    set row_count [llength $pattern]
+    set column_count [string length [lindex $pattern 0]]
+    foreach group [dict keys $nets] {
+        set count 0
+        set sum_row 0
+        set sum_column 0
+        set r 0
+        foreach row $pattern {
+            foreach column [lsearch -all [split $row ""] $group] {
+                incr count
+                incr sum_row $r
+                incr sum_column $column
+            }
+            incr r
+        }
+        if {2 * $sum_row != $count * ($row_count - 1) || 2 * $sum_column != $count * ($column_count - 1)} {
+            error "ardmesh: pattern: the centroid of group $group is off the centre of the array (point symmetry)"
+        }
+    }
+    return [list $nets $rows]
+}
+
+# Shapes of the array cell, as layer and box, metal before vias.
+proc ardmesh::cmim_common_geometry {w l rows nets dummy} {
+    variable strap_width
+    variable strap_pitch
+    variable trunk_width
+    variable trunk_pitch
+    variable top_via
+    variable via4_to_mim
+    variable via_size
+    variable tab_width
+
+    # PITCHES
+    set rim [rule MIM.c]
+    set extend_x [half_shortfall $w [rule TM1.a]]
+    set extend_y [half_shortfall $l [rule TM1.a]]
+    set tab_end [expr {$via4_to_mim + $via_size + 0.05}]
+    set gap_x [expr {max([rule MIM.b], $tab_end + [rule M5.f] + $rim, $rim + [rule TM1.b] + $extend_x)}]
+    set gap_y [expr {max([rule MIM.b], 2 * $rim + [rule M5.f], $rim + [rule TM1.b] + $extend_y)}]
+    set pitch_x [grid_round [expr {$w + $gap_x}]]
+    set pitch_y [grid_round [expr {$l + $gap_y}]]
+    set row_count [llength $rows]
+    set column_count [llength [lindex $rows 0]]
+    set ring [expr {$dummy ne "none"}]
+
+    # STRAP HEIGHTS
+    # One height a net, centred on the unit, so that every unit of a group sees the same wiring.
+    set order [dict keys $nets]
+    set count [llength $order]
+    set heights [dict create]
+    set index 0
+    foreach group $order {
+        dict set heights $group [grid_round [expr {$l / 2.0 + ($index - ($count - 1) / 2.0) * $strap_pitch}]]
+        incr index
+    }
+    set low [expr {[dict get $heights [lindex $order 0]] - $tab_width / 2.0}]
+    set high [expr {[dict get $heights [lindex $order end]] + $tab_width / 2.0}]
+    if {$low < -$rim - 1e-9 || $high > $l + $rim + 1e-9} {
+        error "ardmesh: bottoms: $count straps at a [format %g $strap_pitch] um pitch do not fit beside a plate [format %g [expr {$l + 2 * $rim}]] um high"
+    }
+
+    set trunk_x [dict create]
+    set index 0
+    foreach group $order {
+        dict set trunk_x $group [grid_round [expr {-$rim - [rule M5.f] - $trunk_width / 2.0 - $index * $trunk_pitch}]]
+        incr index
+    }
+
+    # UNITS, TABS AND STRAPS
+    set shapes {}
+    set vias {}
+    set units {}
+    set straps [dict create]
+    set overlap 0.3
+    for {set r 0} {$r < $row_count} {incr r} {
+        set y [grid_round [expr {$r * $pitch_y}]]
+        set ends [dict create]
+        set column 0
+        foreach group [lindex $rows $r] {
+            set x [grid_round [expr {$column * $pitch_x}]]
+            lappend units [dict create group $group row $r column $column x $x y $y \
+                box [list $x $y [grid_round [expr {$x + $w}]] [grid_round [expr {$y + $l}]]]]
+            if {$group ne "dummy"} {
+                set middle [expr {$y + [dict get $heights $group]}]
+                set via_x [expr {$x + $w + $via4_to_mim + $via_size / 2.0}]
+                lappend shapes metal5 [list [expr {$x + $w + $rim - $overlap}] [expr {$middle - $tab_width / 2.0}] \
+                    [expr {$x + $w + $tab_end}] [expr {$middle + $tab_width / 2.0}]]
+                lappend vias via4 $via_x $middle
+                dict set ends $group [expr {$via_x + $via_size / 2.0 + 0.05}]
+            }
+            incr column
+        }
+        dict for {group end} $ends {
+            set middle [expr {$y + [dict get $heights $group]}]
+            set tx [dict get $trunk_x $group]
+            set box [list [expr {$tx - $trunk_width / 2.0}] [expr {$middle - $strap_width / 2.0}] $end [expr {$middle + $strap_width / 2.0}]]
+            lappend shapes metal4 $box
+            dict lappend straps $group $middle
+            lappend vias via4 $tx $middle
+        }
+    }
+
+    # TRUNKS
+    # A trunk is at least 0.5 um long, which keeps one of a single strap over the Metal5 area rule.
+    set trunks [dict create]
+    dict for {group middles} $straps {
+        set tx [dict get $trunk_x $group]
+        set y0 [expr {[tcl::mathfunc::min {*}$middles] - $via_size / 2.0 - 0.05}]
+        set y1 [expr {max([tcl::mathfunc::max {*}$middles] + $via_size / 2.0 + 0.05, $y0 + 0.5)}]
+        set box [list [expr {$tx - $trunk_width / 2.0}] $y0 [expr {$tx + $trunk_width / 2.0}] $y1]
+        lappend shapes metal5 $box
+        dict set trunks [dict get $nets $group bottom] [lmap value $box {grid_round $value}]
+    }
+
+    # COMMON TOP PLATE
+    # A TopMetal1 strap runs over each row and each column of units and on past the outer
+    # units by a rim, so that every unit's rim lies under the same four pieces of the plate.
+    # One sheet over all would cover the rims of inner units whole and of outer units in part.
+    set first [expr {$ring ? 1 : 0}]
+    set last_column [expr {$column_count - 1 - $first}]
+    set last_row [expr {$row_count - 1 - $first}]
+    set x0 [expr {$first * $pitch_x - $rim}]
+    set x1 [expr {$last_column * $pitch_x + $w + $rim}]
+    set y0 [expr {$first * $pitch_y - $rim}]
+    set y1 [expr {$last_row * $pitch_y + $l + $rim}]
+    set half [expr {[rule TM1.a] / 2.0}]
+    set plate {}
+    for {set r $first} {$r <= $last_row} {incr r} {
+        set middle [expr {$r * $pitch_y + $l / 2.0}]
+        lappend plate [list $x0 [expr {$middle - $half}] $x1 [expr {$middle + $half}]]
+    }
+    for {set c $first} {$c <= $last_column} {incr c} {
+        set middle [expr {$c * $pitch_x + $w / 2.0}]
+        lappend plate [list [expr {$middle - $half}] $y0 [expr {$middle + $half}] $y1]
+    }
+    foreach box $plate {
+        lappend shapes metal6 $box
+    }
+
+    # DUMMY RING
+    set right_x [expr {($column_count - 1) * $pitch_x + $w}]
+    set top_y [expr {($row_count - 1) * $pitch_y + $l}]
+    set right_edge [expr {$right_x + $tab_end}]
+    set ring_box {}
+    if {$ring} {
+        set via_low [expr {$rim + [rule MIM.d] + [rule M5.b]}]
+        set landing [expr {$via_low + [rule TV1.c] + [rule TV1.a] + [rule TV1.d]}]
+        foreach layer {metal5 metal6} margin_x [list $rim $extend_x] margin_y [list $rim $extend_y] {
+            lappend shapes $layer [list -$margin_x -$margin_y [expr {$right_x + $margin_x}] [expr {$l + $margin_y}]]
+            lappend shapes $layer [list -$margin_x [expr {$top_y - $l - $margin_y}] [expr {$right_x + $margin_x}] [expr {$top_y + $margin_y}]]
+            lappend shapes $layer [list -$margin_x -$margin_y [expr {$w + $margin_x}] [expr {$top_y + $margin_y}]]
+        }
+        lappend shapes metal5 [list [expr {$right_x - $w - $rim}] -$rim [expr {$right_x + $via_low + $top_via}] [expr {$top_y + $rim}]]
+        lappend shapes metal6 [list [expr {$right_x - $w - $extend_x}] -$extend_y [expr {$right_x + $landing}] [expr {$top_y + $extend_y}]]
+        for {set r 0} {$r < $row_count} {incr r} {
+            lappend vias via5 [expr {$right_x + $via_low + $top_via / 2.0}] [expr {$r * $pitch_y + $l / 2.0}]
+        }
+        set right_edge [expr {$right_x + $landing}]
+        set ring_box [list -$rim -$rim [expr {$right_x + $rim}] [expr {$l + $rim}]]
+    }
+
+    # BOUNDS
+    set left_edge [expr {[tcl::mathfunc::min {*}[dict values $trunk_x]] - $trunk_width / 2.0}]
+    set bounds [lmap value [list $left_edge -$rim $right_edge [expr {$top_y + $rim}]] {grid_round $value}]
+    return [dict create shapes $shapes vias $vias units $units trunks $trunks plate [lmap box $plate {lmap value $box {grid_round $value}}] \
+        ring $ring_box pitch [list $pitch_x $pitch_y] rows $row_count columns $column_count bbox $bounds]
+}
+
+proc ardmesh::cmim_common {cell args} {
+    set settings [options cmim_common $args {unit ! pattern ! top ! bottoms ! dummy !}]
+    dict with settings {}
+    lassign [cmim_unit $unit] w l
+    lassign [cmim_common_checks $pattern $top $bottoms $dummy] nets rows
+    set geometry [cmim_common_geometry $w $l $rows $nets $dummy]
+    set unit_cell ${cell}_unit
+    unused_cells [list $cell $unit_cell]
+
+    # UNIT CELL
+    set rim [rule MIM.c]
+    set extend_x [half_shortfall $w [rule TM1.a]]
+    set extend_y [half_shortfall $l [rule TM1.a]]
+    new_cell $unit_cell
+    paint_box metal5 -$rim -$rim [expr {$w + $rim}] [expr {$l + $rim}]
+    paint_box metal6 -$extend_x -$extend_y [expr {$w + $extend_x}] [expr {$l + $extend_y}]
+    paint_box mimcc 0 0 $w $l
+
+    # ARRAY CELL
+    # Vias are painted last, so that no metal painted after them covers their cuts.
+    new_cell $cell
+    foreach unit [dict get $geometry units] {
+        place $unit_cell [dict get $unit x] [dict get $unit y]
+    }
+    foreach {layer box} [dict get $geometry shapes] {
+        paint_box $layer {*}$box
+    }
+    foreach {type x y} [dict get $geometry vias] {
+        if {$type eq "via4"} {
+            via4_box [grid_round $x] [grid_round $y]
+        } else {
+            via5_box [grid_round $x] [grid_round $y]
+        }
+    }
+
+    # GROUPS AND TERMINALS
+    set groups [dict create]
+    dict for {group plates} $nets {
+        set boxes [lmap unit [dict get $geometry units] {
+            if {[dict get $unit group] ne $group} continue
+            dict get $unit box
+        }]
+        set sum_x 0.0
+        set sum_y 0.0
+        foreach box $boxes {
+            lassign $box x0 y0 x1 y1
+            set sum_x [expr {$sum_x + ($x0 + $x1) / 2.0}]
+            set sum_y [expr {$sum_y + ($y0 + $y1) / 2.0}]
+        }
+        dict set groups $group [dict create top $top bottom [dict get $plates bottom] units [llength $boxes] \
+            centroid [list [expr {$sum_x / [llength $boxes]}] [expr {$sum_y / [llength $boxes]}]]]
+    }
+    set terminals [dict create $top [dict get $geometry plate]]
+    set layers [dict create $top metal6]
+    dict for {net box} [dict get $geometry trunks] {
+        dict set terminals $net [list $box]
+        dict set layers $net metal5
+    }
+    if {$dummy ne "none"} {
+        dict set terminals $dummy [list [lmap value [dict get $geometry ring] {grid_round $value}]]
+        dict set layers $dummy metal5
+    }
+
+    set bounds [dict get $geometry bbox]
+    return [dict create cell $cell unit_cell $unit_cell unit [list $w $l] pattern $pattern dummy $dummy top $top \
+        rows [dict get $geometry rows] columns [dict get $geometry columns] pitch [dict get $geometry pitch] \
+        groups $groups units [dict get $geometry units] terminals $terminals layers $layers \
+        trunks [dict get $geometry trunks] plate [dict get $geometry plate] bbox $bounds \
+        mim_area [expr {[llength [dict get $geometry units]] * [nm $w] * [nm $l] / 1.0e6}] \
+        width [grid_round [expr {[lindex $bounds 2] - [lindex $bounds 0]}]] \
+        height [grid_round [expr {[lindex $bounds 3] - [lindex $bounds 1]}]]]
+}

@@ -12,4 +12,4 @@ ports = "NZ OUT"
 
 [[cell]]
 name = "cap_binary"
-ports = "TA BA TB BB TC BC TD BD TE BE VSS"
+ports = "T BA BB BC BD BE VSS"

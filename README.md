@@ -58,6 +58,7 @@ The EDA tools come with the machine's image and are newer than Debian's packages
 | `ardmesh::mirror_row` | devices of one gate and source net in one row, on a common centroid, with a dummy at each end |
 | `ardmesh::diff_pair` | two matched devices with a common source on a common centroid, in two rows ABBA over BAAB, with dummies at the row ends |
 | `ardmesh::cmim_array` | a grid of equal cap_cmim units given to groups by a pattern, with an optional ring of dummy units |
+| `ardmesh::cmim_common` | the same grid on one common top plate, with a bottom plate for each group and every group's centroid on the array's centre |
 | `ardmesh::guard_ring` | a closed ptap ring or an ntap ring in NWell around a box, contacted along its whole length |
 | `ardmesh::enclose` | a primitive inside a guard ring of its type, as a stand-alone cell with its ports labelled |
 | `ardmesh::wire`, `ardmesh::via_stack`, `ardmesh::place` | routing and placement helpers |

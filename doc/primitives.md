@@ -51,7 +51,24 @@ The drain tracks run side by side between the rows and the gate tracks side by s
 
 cc_cap is the op-amp's Cc: four 8.5 um units from NZ (top, to Rz) to OUT (bottom). It has the area of the 17 um square in doc/sizing.md but twice its edge, so it holds 438.94 fF at typical against 436.2 fF.
 
-cap_binary holds groups of 1, 1, 2, 4 and 8 units of 5 um (38.3 fF each), in the pattern `EDDE EACE ECBE EDDE`, inside a ring of 20 dummies on VSS. C, D and E share the centre. A and B cannot share a centroid, since each is a single unit in a grid of whole units, so they sit point-symmetric about the centre. Their test `cmim-binary-centroids` fails and is listed on `signoff/pending`.
+### Common plate array
+
+`ardmesh::cmim_common` draws the charge-domain form of the array, in which every group shares one top plate, the summing node, and has a bottom plate of its own, the switched side. It takes the unit, the pattern, the top net, a bottom net for each group and the dummy net, and draws the same unit cell as `cmim_array`.
+
+- Each group's centroid must fall on the centre of the array, judged on the pattern, or the array is refused. In a grid of even rows and columns that makes every group's count even, with each unit paired to one at its mirror point through the centre.
+- The top plate is a TopMetal1 mesh, a 1.64 um strap over each row and each column of units, running on past the outer units by one rim. Every unit's Metal5 rim then lies under the same four pieces of strap. One sheet over the whole array would cover the rims of inner units whole and those of outer units only in part.
+- Each unit's Metal5 plate has a tab on its right with a Via4 down to a Metal4 strap of its net, which runs under the row. A net has one strap height in every row, so all units of a group have the same tab. The straps run left, under the dummy column, to a Metal5 trunk of their net, where the net's port is labelled.
+- Columns are 2.26 um apart, which holds the tab with its Via4 0.81 um from the MIM (Magic's MIM.i), the wide-line space of M5.f and the next rim. Rows are 2.24 um apart, which holds the rim that the top plate covers and TM1.b to the dummy ring's TopMetal1.
+- The dummies share one Metal5 ring and one TopMetal1 ring, tied by a TopVia1 in each row beyond the right column, 1.17 um from the MIM as Magic's rules ask. Both plates of a dummy are on the dummy net, and they meet only in the array cell, so the kit's KLayout LVS keeps the dummies.
+- Besides the refusals of `cmim_array`, it refuses a group whose centroid is off the centre, two groups on one bottom net, a bottom or dummy net on the top plate, and more bottom nets than straps fit beside one plate at a 0.6 um pitch (four beside a 1.145 um unit, nine beside a 5 um one).
+
+cap_binary is the array that the compute-in-memory column will use. Groups A to E hold 2, 2, 4, 8 and 16 units of 5 um (38.3 fF each), which gives the binary weights 1 : 1 : 2 : 4 : 8, on the top plate T with the bottom plates BA to BE. The pattern, top row first, is `EDECEDED DEBEAECE ECEAEBED DEDECEDE`. E takes the even squares of the 4 x 8 grid, A and B sit next to the centre, and every unit has one of its group at its mirror point, so all five centroids fall on the centre. A ring of 28 dummies on VSS surrounds the grid.
+
+The cell holds 1500 um² of MIM in a bounding box of 76.35 by 42.4 um, so 46.3 % of its area is MIM (`make build` and `signoff run signoff/opamp.toml` on this machine). The former cap_binary held 900 um² in 5461.8 um², 16.5 %. The groups alone hold 800 um², and the ring the other 700 um². Three things set the figure.
+
+- The pitch of 7.26 by 7.24 um holds 47.6 % of MIM. Both gaps hold two Metal5 rims of 0.6 um (MIM.c). The x gap adds the tab and the wide-line space, and the y gap the reach of the top plate and TM1.b.
+- The trunks add 3.3 um on the left, and the TopVia1 landing of the ring 1.51 um on the right.
+- A larger unit would raise the share, since the gaps stay the same. We kept the 5 um unit, whose weight of one is two units of 38.3 fF.
 
 ![cap_binary](pictures/cap_binary.png)
 
@@ -72,7 +89,7 @@ cap_binary holds groups of 1, 1, 2, 4 and 8 units of 5 um (38.3 fF each), in the
 | pair_n | INP, INN, FB, FA, TAIL, VSS | M1 (gate INP, drain FB), M2 (gate INN, drain FA), 4 dummies | 8 : 8 in two rows, dummies 1 each | 1 um / 1 um |
 | pair_n_small | as pair_n | as pair_n | 4 : 4 in two rows, dummies 1 each | 1 um / 0.5 um |
 | cc_cap | NZ, OUT | C1 to C4 (Cc), no dummy | 4 units in 2 x 2 | 8.5 um / 8.5 um |
-| cap_binary | TA, BA, TB, BB, TC, BC, TD, BD, TE, BE, VSS | groups A to E, 20 dummies | 1 : 1 : 2 : 4 : 8 units in 4 x 4, ring of 20 | 5 um / 5 um |
+| cap_binary | T, BA, BB, BC, BD, BE, VSS | groups A to E on T, 28 dummies | 2 : 2 : 4 : 8 : 16 units in 4 x 8, ring of 28 | 5 um / 5 um |
 
 The widths and lengths of mirror_n and mirror_p are the op-amp's provisional sizes from before the sizing study. pair_n is the op-amp's input pair as doc/sizing.md sizes it. mirror_n_small, mirror_p_long and pair_n_small prove the same primitives at one more size each.
 
@@ -89,22 +106,26 @@ These figures come from `make` on this machine, with `signoff run signoff/opamp.
 | pair_n | no violation | 6 devices and 6 ports match | matched | 244.75 um² | 39.43 fF |
 | pair_n_small | no violation | 6 devices and 6 ports match | matched | 138.25 um² | 19.57 fF |
 | cc_cap | no violation | 4 devices and 2 ports match | matched | 534.69 um² | 16.51 fF |
-| cap_binary | no violation | 36 devices and 11 ports match | matched | 5461.8 um² | 222.58 fF |
+| cap_binary | no violation | 60 devices and 7 ports match | matched | 3237.2 um² | 236.27 fF |
 
 ### Capacitance of the arrays
 
-`tests/cmim.test` draws both cap cells, runs `signoff extract` on them and sums each group's capacitance in the extracted netlist at typical. It compares the sum with a hand value, units times (1.5 fF/um² times the unit's area plus 40 aF/um times its perimeter), both numbers read from the kit's model files, within 3 %. A single unit on the wrong net moves a group by at least 12.5 %.
+`tests/cmim.test` draws both cap cells, runs `signoff extract` on them and sums each group's capacitance in the extracted netlist at typical. It compares the sum with a hand value, units times (1.5 fF/um² times the unit's area plus 40 aF/um times its perimeter), both numbers read from the kit's model files, within 3 %. A single unit on the wrong net moves a group by at least 6.25 %, which is one unit of E's sixteen. The figures are from the `make test` run of this change.
 
 | Group | Units | By hand | Extracted | Off |
 | --- | --- | --- | --- | --- |
 | cc_cap NZ to OUT | 4 | 438.94 fF | 444.61 fF | +1.29 % |
-| cap_binary A | 1 | 38.30 fF | 38.97 fF | +1.76 % |
-| cap_binary B | 1 | 38.30 fF | 38.97 fF | +1.75 % |
-| cap_binary C | 2 | 76.60 fF | 78.05 fF | +1.90 % |
-| cap_binary D | 4 | 153.20 fF | 156.12 fF | +1.91 % |
-| cap_binary E | 8 | 306.40 fF | 311.96 fF | +1.82 % |
+| cap_binary A | 2 | 76.60 fF | 78.53 fF | +2.52 % |
+| cap_binary B | 2 | 76.60 fF | 78.46 fF | +2.43 % |
+| cap_binary C | 4 | 153.20 fF | 156.87 fF | +2.39 % |
+| cap_binary D | 8 | 306.40 fF | 313.18 fF | +2.21 % |
+| cap_binary E | 16 | 612.80 fF | 626.78 fF | +2.28 % |
 
-signoff's LVS merges parallel capacitors by total area, so a unit swapped between two positions is caught only by our centroid tests.
+The wiring between T and a bottom plate adds 0.85 to 0.97 fF a unit. Magic's extraction rules give 65.9 aF/um of fringe from a TopMetal1 edge onto Metal5 below it, and every unit's TopMetal1 edge lies over its own rim, which alone comes to 1.3 fF before shielding. The former cap_binary, whose top plates only met in channels, added 0.67 fF a unit, so we put the rest down to the mesh's pieces over the rims. A unit on the outer row or column has no strap beyond its outer rim, so D, whose units all sit on the border, adds the least. The per-unit spread of 0.12 fF is 0.3 % of a unit, and it leaves the weights within 0.3 % of binary. The margin to the 3 % bound is 0.5 % at A.
+
+The largest wiring capacitance in cap_binary lies between bottom plates, up to 52 fF between BD and BE, since the Metal4 straps of a row run side by side under its plates. The bottom plates are driven, so this loads the drivers and moves no charge on T. T has 11.1 fF to VSS, mostly to the dummy ring.
+
+A copy of the library and of the schematic's generator with `tests/cases/cap_binary_wrong_unit.patch` applied wires one D unit to E's strap and moves a unit from D to E in the schematic as well. Both then match in signoff's LVS, and the capacitance test finds D at -10.56 % and E at +8.67 %, while A, B and C stay as above (`cmim-binary-wrong-unit`). signoff's LVS merges parallel capacitors by total area, so a unit swapped between two positions is caught only by our centroid and mirror-point tests.
 
 ## The kit's KLayout LVS and dummies
 
