@@ -143,6 +143,46 @@ proc ardmesh::via5_box {x y} {
     return [paint_box via5 [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]]
 }
 
+proc ardmesh::cmim_unit_cell {cell w l} {
+    set rim [rule MIM.c]
+    set extend_x [half_shortfall $w [rule TM1.a]]
+    set extend_y [half_shortfall $l [rule TM1.a]]
+    new_cell $cell
+    paint_box metal5 -$rim -$rim [expr {$w + $rim}] [expr {$l + $rim}]
+    paint_box metal6 -$extend_x -$extend_y [expr {$w + $extend_x}] [expr {$l + $extend_y}]
+    paint_box mimcc 0 0 $w $l
+}
+
+proc ardmesh::cmim_vias {vias} {
+    foreach {type x y} $vias {
+        if {$type eq "via4"} {
+            via4_box [grid_round $x] [grid_round $y]
+        } else {
+            via5_box [grid_round $x] [grid_round $y]
+        }
+    }
+}
+
+# Each group's plates, unit count and centroid, from the units drawn.
+proc ardmesh::cmim_groups {units plates} {
+    set groups [dict create]
+    dict for {group pair} $plates {
+        set count 0
+        set sum_x 0.0
+        set sum_y 0.0
+        foreach unit $units {
+            if {[dict get $unit group] ne $group} continue
+            lassign [dict get $unit box] x0 y0 x1 y1
+            incr count
+            set sum_x [expr {$sum_x + ($x0 + $x1) / 2.0}]
+            set sum_y [expr {$sum_y + ($y0 + $y1) / 2.0}]
+        }
+        dict set groups $group [dict create top [dict get $pair top] bottom [dict get $pair bottom] units $count \
+            centroid [list [expr {$sum_x / $count}] [expr {$sum_y / $count}]]]
+    }
+    return $groups
+}
+
 # CAP ARRAY
 proc ardmesh::cmim_array {cell args} {
     variable strap_width
@@ -243,10 +283,7 @@ proc ardmesh::cmim_array {cell args} {
     # UNIT CELL
     set unit_cell ${cell}_unit
     unused_cells [list $cell $unit_cell]
-    new_cell $unit_cell
-    paint_box metal5 -$rim -$rim [expr {$w + $rim}] [expr {$l + $rim}]
-    paint_box metal6 -$extend_x -$extend_y [expr {$w + $extend_x}] [expr {$l + $extend_y}]
-    paint_box mimcc 0 0 $w $l
+    cmim_unit_cell $unit_cell $w $l
 
     # Vias are painted last, so that no metal painted after them covers their cuts.
     new_cell $cell
@@ -354,30 +391,10 @@ proc ardmesh::cmim_array {cell args} {
     }
 
     # VIAS
-    foreach {type x y} $vias {
-        if {$type eq "via4"} {
-            via4_box [grid_round $x] [grid_round $y]
-        } else {
-            via5_box [grid_round $x] [grid_round $y]
-        }
-    }
+    cmim_vias $vias
 
     # GROUPS AND TERMINALS
-    set groups [dict create]
-    dict for {group pair} $plates {
-        set count 0
-        set sum_x 0.0
-        set sum_y 0.0
-        foreach unit $units_drawn {
-            if {[dict get $unit group] ne $group} continue
-            lassign [dict get $unit box] x0 y0 x1 y1
-            incr count
-            set sum_x [expr {$sum_x + ($x0 + $x1) / 2.0}]
-            set sum_y [expr {$sum_y + ($y0 + $y1) / 2.0}]
-        }
-        dict set groups $group [dict create top [dict get $pair top] bottom [dict get $pair bottom] units $count \
-            centroid [list [expr {$sum_x / $count}] [expr {$sum_y / $count}]]]
-    }
+    set groups [cmim_groups $units_drawn $plates]
     # Terminals follow the groups, top before bottom, which is the order of the schematics' ports.
     set terminals [dict create]
     set layers [dict create]
@@ -635,14 +652,7 @@ proc ardmesh::cmim_common {cell args} {
     set unit_cell ${cell}_unit
     unused_cells [list $cell $unit_cell]
 
-    # UNIT CELL
-    set rim [rule MIM.c]
-    set extend_x [half_shortfall $w [rule TM1.a]]
-    set extend_y [half_shortfall $l [rule TM1.a]]
-    new_cell $unit_cell
-    paint_box metal5 -$rim -$rim [expr {$w + $rim}] [expr {$l + $rim}]
-    paint_box metal6 -$extend_x -$extend_y [expr {$w + $extend_x}] [expr {$l + $extend_y}]
-    paint_box mimcc 0 0 $w $l
+    cmim_unit_cell $unit_cell $w $l
 
     # ARRAY CELL
     # Vias are painted last, so that no metal painted after them covers their cuts.
@@ -653,31 +663,10 @@ proc ardmesh::cmim_common {cell args} {
     foreach {layer box} [dict get $geometry shapes] {
         paint_box $layer {*}$box
     }
-    foreach {type x y} [dict get $geometry vias] {
-        if {$type eq "via4"} {
-            via4_box [grid_round $x] [grid_round $y]
-        } else {
-            via5_box [grid_round $x] [grid_round $y]
-        }
-    }
+    cmim_vias [dict get $geometry vias]
 
     # GROUPS AND TERMINALS
-    set groups [dict create]
-    dict for {group plates} $nets {
-        set boxes [lmap unit [dict get $geometry units] {
-            if {[dict get $unit group] ne $group} continue
-            dict get $unit box
-        }]
-        set sum_x 0.0
-        set sum_y 0.0
-        foreach box $boxes {
-            lassign $box x0 y0 x1 y1
-            set sum_x [expr {$sum_x + ($x0 + $x1) / 2.0}]
-            set sum_y [expr {$sum_y + ($y0 + $y1) / 2.0}]
-        }
-        dict set groups $group [dict create top $top bottom [dict get $plates bottom] units [llength $boxes] \
-            centroid [list [expr {$sum_x / [llength $boxes]}] [expr {$sum_y / [llength $boxes]}]]]
-    }
+    set groups [cmim_groups [dict get $geometry units] $nets]
     set terminals [dict create $top [dict get $geometry plate]]
     set layers [dict create $top metal6]
     dict for {net box} [dict get $geometry trunks] {
