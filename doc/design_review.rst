@@ -178,4 +178,10 @@ A review of the primitives and of our own rule checks found two parts that could
      - high for the next release
      - ``ardmesh::cmim_common`` draws the array on one TopMetal1 top plate with a bottom plate for each group, and refuses a pattern with any group's centroid off the centre. cap_binary holds 2, 2, 4, 8 and 16 units of 5 um in 4 x 8, each unit paired with one at its mirror point, inside a ring of 28 dummies, with 46.3 % of its bounding box as MIM (doc/primitives.md).
      - Tests ``cmim-binary-centroids``, which now passes and is off ``signoff/pending``, ``cmim-binary-point-symmetric``, ``cmim-binary-density``, ``cmim-binary-farads`` and ``cmim-binary-wrong-unit`` in ``tests/cmim.test``, and the refusals ``cmim-common-off-centre`` and ``cmim-common-off-centre-rows``. cap_binary passes signoff drc, lvs and pex, the kit's KLayout LVS and ``make rules``.
+   * - R2
+     - ``rules/wide_space.py`` cannot judge 45-degree metal
+     - The check stopped with exit 2 on every edge off the axes, so pads, bond cells and inductors brought in from elsewhere, which have 45-degree metal, got no wide-line spacing check from us.
+     - medium
+     - Edges at 45 degrees are judged as the kit's deck does, with space and width taken at right angles to the edges and the run along them, compared exactly on the 1 nm grid. Polygons with 45-degree edges are sized on a finer grid, so that a line just past a width threshold is not lost. Other angles still stop the check with exit 2 (doc/rules.md).
+     - Tests ``rules-wide-m1_diagonal_space_2100`` to ``rules-wide-m2_diagonal_width_3903``, one for each of the fifteen 45-degree planted cases in ``tests/cases/rules_wide_cases.py`` (Metal1 at 0.21001 and 0.22981 um, Metal2 at 0.23476 and 0.24537 um, each just under and just past the width thresholds and the run), ``rules-wide-diagonal-across`` and ``rules-wide-angle-30``. The kit's deck ran on the same cases outside CI, and the comparison table of doc/rules.md explains each of its four differences.
 

@@ -43,6 +43,21 @@ namespace eval wide {
         tm2_wider_right TM2.bR
         tm2_run_50000 clean
         tm2_run_50005 TM2.bR
+        m1_diagonal_space_2100 M1.e
+        m1_diagonal_space_2298 clean
+        m1_diagonal_space_2199 M1.e
+        m1_diagonal_space_2206 clean
+        m1_diagonal_width_2998 clean
+        m1_diagonal_width_3005 M1.e
+        m1_diagonal_run_9998 clean
+        m1_diagonal_run_10012 M1.e
+        m1_diagonal_leaving clean
+        m2_diagonal_space_2347 M2.e
+        m2_diagonal_space_2453 clean
+        m2_diagonal_space_2397 M2.e
+        m2_diagonal_space_2404 clean
+        m2_diagonal_width_3896 clean
+        m2_diagonal_width_3903 M2.e
     }
 }
 
@@ -89,6 +104,11 @@ test rules-wide-count {the closing line counts the one violation of m1_space_215
     lsearch -inline -all [split $output "\n"] {wide_space:*}
 } -result {{wide_space: m1_space_215, 1 violation}}
 
+test rules-wide-diagonal-across {the space between 45-degree lines is measured across them} -body {
+    catch {exec $wide::python $wide::script [file join $wide::folder m1_diagonal_space_2199.gds] m1_diagonal_space_2199} output
+    regexp -inline {space [0-9.]+ um, run [0-9.]+ um} $output
+} -result {{space 0.2199 um, run 2.3186 um}}
+
 # INPUTS IT CANNOT JUDGE
 test rules-wide-missing-file {a missing layout cannot be judged} -body {
     wide::judge [file join $wide::folder no_such_layout.gds] m1_space_220
@@ -110,3 +130,12 @@ test rules-wide-no-kit {without the kit's layer map and rule values nothing is j
 test rules-wide-no-metal {a cell with no metal on the checked layers cannot be judged} -body {
     wide::case no_metal
 } -result {2 clean}
+
+test rules-wide-angle-30 {an edge at 30 degrees cannot be judged} -body {
+    wide::case m1_angle_30
+} -result {2 clean}
+
+test rules-wide-angle-30-reason {the check gives the edge at 30 degrees as its reason} -body {
+    catch {exec $wide::python $wide::script [file join $wide::folder m1_angle_30.gds] m1_angle_30} output
+    string match {*cannot judge, Metal1 of m1_angle_30 has an edge neither on the axes nor at 45 degrees*} $output
+} -result 1

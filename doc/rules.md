@@ -32,7 +32,13 @@ We take a line's width and the parallel run as follows.
 - We keep the wide part's edges that lie on the metal's own boundary, and look for any metal edge that faces each one, parallel and opposite, closer than the required space, on the same polygon or another.
 - The run is the overlap of the two edges' projections, and the pair violates when it is above the threshold. Metal between the two edges does not hide the pair. When both lines are wide, the gap is found from both sides and reported once.
 
-The script measures Manhattan lines only and stops with exit 2 on an edge off the axes. Unlike the kit's deck, it does not leave inductor areas out of TM2.bR.
+Edges at 45 degrees are measured the same way, at right angles to the edges. The width of a 45-degree line is taken across it, the space is the distance between the two parallel edges, and the run is the overlap of their projections along the edge direction.
+
+- A 45-degree line with its corners on the 1 nm grid is n / sqrt(2) nm wide or apart for a whole n, never a round figure. We compare such distances exactly, through their squares in whole units, so 219.91 nm is below 0.22 um and 220.62 nm is not.
+- Shrinking and growing a 45-degree edge snaps its corners to the grid. At 1 nm that loses lines up to 1.3 nm past the width threshold, depending on the threshold, so we size each polygon with 45-degree edges on a grid 1000 times finer, around its own centre. A polygon too large for that grid, over about 2 mm across, stops the check with exit 2.
+- A 45-degree edge and an edge on the axes never form a run. Two edges at 45 degrees to each other part by as much as they run side by side, so they cannot stay within the space over the run limit, which is longer than the space for every rule here.
+
+The script stops with exit 2 on an edge at any other angle. Unlike the kit's deck, it does not leave inductor areas out of TM2.bR.
 
 ## Results on the built cells
 
@@ -53,7 +59,9 @@ The mirror and pair cells hold no Metal1 or Metal2 wider than the thresholds, so
 
 ## Planted cases against the kit's deck
 
-`tests/cases/rules_lu_b_cases.py` and `tests/cases/rules_wide_cases.py` draw the planted cases at test time, and `tests/rules_lu_b.test` and `tests/rules_wide_space.test` check each verdict in `make test`. We also ran the same cases through the kit's KLayout deck, `run_drc.py` with its LU tables and with `--table=metal1 --table=metaln --table=topmetal2`, outside CI.
+`tests/cases/rules_lu_b_cases.py` and `tests/cases/rules_wide_cases.py` draw the planted cases at test time, and `tests/rules_lu_b.test` and `tests/rules_wide_space.test` check each verdict in `make test`. We also ran the same cases through the kit's KLayout deck, `run_drc.py` with its LU tables and with `--table=metal1 --table=metaln --table=topmetal2`, outside CI. The 45-degree cases ran one case at a time with `--mp=1 --density_thr=1`, which keeps KLayout to one thread.
+
+The 45-degree cases are pairs of lines rising at 45 degrees, with stepped ends so that no corner is acute. Their figures below are measured across the lines, in um, and the first line of each pair is 0.49992 um wide except in the width cases. Where a pair is closer than 0.22 um on Metal1 or 0.24 um on Metal2, the deck also reports M1.i or M2.i, its space beside any 45-degree edge, which we do not check. The table gives that rule in brackets.
 
 | Case | Ours | Kit deck | Reason for a difference |
 | --- | --- | --- | --- |
@@ -88,5 +96,23 @@ The mirror and pair cells hold no Metal1 or Metal2 wider than the thresholds, so
 | m5_very_wide_10005 | M5.f | M5.f | |
 | tm2_space_5000, tm2_width_5000, tm2_run_50000 | clean | clean | |
 | tm2_space_4995, tm2_width_5005, tm2_wider_right, tm2_run_50005 | TM2.bR | TM2.bR | |
+| m1_diagonal_space_2100, 0.28991 beside the wide line at 0.21001 | M1.e | M1.e (M1.i) | |
+| m1_diagonal_space_2298, at 0.22981 | clean | clean | |
+| m1_diagonal_space_2199, at 0.21991 | M1.e | clean (M1.i at two corners) | the deck rounds the distance between two 45-degree edges to the nearest nm, here to 0.220 |
+| m1_diagonal_space_2206, at 0.22062 | clean | clean | |
+| m1_diagonal_width_2998, 0.29981 and 0.28991 at 0.20011 | clean | clean (M1.i) | |
+| m1_diagonal_width_3005, 0.30052 and 0.28991 at 0.20011 | M1.e | M1.e (M1.i) | |
+| m1_diagonal_run_9998, at 0.20011 over a run of 0.99985 | clean | clean (M1.i) | |
+| m1_diagonal_run_10012, at 0.20011 over a run of 1.00126 | M1.e | M1.e (M1.i) | |
+| m1_diagonal_leaving, a 0.25032 line at 45 degrees that leaves a 0.5 line on the axes from 0.2 away | clean | M1.e (M1.i) | the deck takes the projection of a whole edge as the run, even where the edges part, and we take parallel edges only |
+| m2_diagonal_space_2347, 0.28991 beside the wide line at 0.23476 | M2.e | M2.e (M2.i) | |
+| m2_diagonal_space_2453, at 0.24537 | clean | clean | |
+| m2_diagonal_space_2397, at 0.23971 | M2.e | clean (M2.i at two corners) | as m1_diagonal_space_2199, rounded to 0.240 |
+| m2_diagonal_space_2404, at 0.24042 | clean | clean | |
+| m2_diagonal_width_3896, 0.38962 and 0.28991 at 0.21991 | clean | clean (M2.i) | |
+| m2_diagonal_width_3903, 0.39032 and 0.28991 at 0.21991 | M2.e | clean (M2.i) | the deck sizes on the 1 nm grid and loses this line, 0.32 nm past the threshold |
+| m1_angle_30, a Metal1 line with edges at 30 degrees | exit 2 | M1.a | the tables we ran have no angle rule, and M1.a marks the acute corners |
 
-Every difference is explained. The LU.b differences are the partial-region cases the kit's deck passes, and the tie without Metal1. The one wide-spacing difference is a gap in the kit's deck, which misses two wide Metal1 lines at 0.18 to 0.22 um, above M1.b but below M1.e. A small KLayout check of that case found no pair with the deck's setting and two without it. The same construction applies to Mn.e, Mn.f and TM2.bR, for which we planted no case.
+Every difference is explained. The LU.b differences are the partial-region cases the kit's deck passes, and the tie without Metal1. On lines on the axes the one wide-spacing difference is a gap in the kit's deck, which misses two wide Metal1 lines at 0.18 to 0.22 um, above M1.b but below M1.e. A small KLayout check of that case found no pair with the deck's setting and two without it. The same construction applies to Mn.e, Mn.f and TM2.bR, for which we planted no case.
+
+The 45-degree differences come from the 1 nm grid and from the deck's run. The deck misses a space less than 0.5 nm under the limit, where its M1.i and M2.i mark only the pair's corners, and it may miss a line up to 1.3 nm over the width threshold. Its run also counts a 45-degree edge that leaves a wide line, which we pass. On Metal1 to Metal5 such a pair is an M1.i or Mn.i violation in the deck as well, as those rules ask the same space beside any 45-degree edge. Beside lines wider than 10 um or 5 um no i rule applies, and there we planted no case.
