@@ -2,16 +2,17 @@
 
 CI must finish within 60 minutes on two cores. We keep the time of each step of `.ci/run` here, as `build/step_times.txt` records it.
 
-The figures below come from `bash .ci/run` on a clean clone of main, with an empty HOME, on an 8-core machine of the project's kind where the Debian packages were already installed.
+The figures below come from `bash .ci/run` on a clean clone of main with ../shared beside it, an empty HOME and no other environment than PATH and PDK_ROOT, held to two cores of this 8-core machine with `taskset -c 0,1`. The Debian packages were already installed, so the install step did not download them.
 
 | Step | Time |
 | --- | --- |
-| install (apt-get update and install, tool checks) | 2 s |
-| make test | 5 s |
-| make build | 2 s |
-| make signoff | 7 s |
-| make klayout-lvs | 15 s |
+| install (apt-get update and install, tool checks) | 4 s |
+| make test | 36 s |
+| make build | 7 s |
+| make rules | 4 s |
+| make signoff | 69 s |
+| make klayout-lvs | 36 s |
 | make datasheet | nothing to build yet |
-| whole run | 31 s |
+| whole run | about 156 s |
 
-On a new machine the install step also downloads Debian's package lists, which we did not time here.
+The signoff step is the one that grows on two cores, from 21 s on all eight to 69 s, because it runs the benches of the op-amp's schematic. On a new machine the install step also downloads Debian's package lists and packages, which we did not time here.

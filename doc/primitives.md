@@ -60,7 +60,7 @@ cc_cap is the op-amp's Cc: four 8.5 um units from NZ (top, to Rz) to OUT (bottom
 - Each unit's Metal5 plate has a tab on its right with a Via4 down to a Metal4 strap of its net, which runs under the row. A net has one strap height in every row, so all units of a group have the same tab. The straps run left, under the dummy column, to a Metal5 trunk of their net, where the net's port is labelled.
 - Columns are 2.26 um apart, which holds the tab with its Via4 0.81 um from the MIM (Magic's MIM.i), the wide-line space of M5.f and the next rim. Rows are 2.24 um apart, which holds the rim that the top plate covers and TM1.b to the dummy ring's TopMetal1.
 - The dummies share one Metal5 ring and one TopMetal1 ring, tied by a TopVia1 in each row beyond the right column, 1.17 um from the MIM as Magic's rules ask. Both plates of a dummy are on the dummy net, and they meet only in the array cell, so the kit's KLayout LVS keeps the dummies.
-- Besides the refusals of `cmim_array`, it refuses a group whose centroid is off the centre, two groups on one bottom net, a bottom or dummy net on the top plate, and more bottom nets than straps fit beside one plate at a 0.6 um pitch (four beside a 1.145 um unit, nine beside a 5 um one).
+- Besides the refusals of `cmim_array`, it refuses a group whose centroid is off the centre, two groups on one bottom net, a bottom or dummy net on the top plate, and more bottom nets than straps fit beside one plate at a 0.6 um pitch (four beside a 1.145 um unit, ten beside a 5 um one).
 
 cap_binary is the array that the compute-in-memory column will use. Groups A to E hold 2, 2, 4, 8 and 16 units of 5 um (38.3 fF each), which gives the binary weights 1 : 1 : 2 : 4 : 8, on the top plate T with the bottom plates BA to BE. The pattern, top row first, is `EDECEDED DEBEAECE ECEAEBED DEDECEDE`. E takes the even squares of the 4 x 8 grid, A and B sit next to the centre, and every unit has one of its group at its mirror point, so all five centroids fall on the centre. A ring of 28 dummies on VSS surrounds the grid.
 
