@@ -633,7 +633,7 @@ proc ardmesh::cmim_common_geometry {w l rows nets dummy} {
             lappend vias via5 [expr {$right_x + $via_low + $top_via / 2.0}] [expr {$r * $pitch_y + $l / 2.0}]
         }
         set right_edge [expr {$right_x + $landing}]
-        set ring_box [list -$rim -$rim [expr {$right_x + $rim}] [expr {$l + $rim}]]
+        set ring_box [lmap value [list -$rim -$rim [expr {$right_x + $rim}] [expr {$l + $rim}]] {grid_round $value}]
     }
 
     # BOUNDS
@@ -652,6 +652,7 @@ proc ardmesh::cmim_common {cell args} {
     set unit_cell ${cell}_unit
     unused_cells [list $cell $unit_cell]
 
+    # UNIT CELL
     cmim_unit_cell $unit_cell $w $l
 
     # ARRAY CELL
@@ -674,7 +675,7 @@ proc ardmesh::cmim_common {cell args} {
         dict set layers $net metal5
     }
     if {$dummy ne "none"} {
-        dict set terminals $dummy [list [lmap value [dict get $geometry ring] {grid_round $value}]]
+        dict set terminals $dummy [list [dict get $geometry ring]]
         dict set layers $dummy metal5
     }
 
