@@ -19,19 +19,16 @@ let mirror_ua = @n.xdut.xmm10.nsg13_lv_nmos[ids]*1e6
 let reference_ua = @n.xdut.xmmp7.nsg13_lv_pmos[ids]*1e6
 let vbp_leg_ua = @n.xdut.xmmb1.nsg13_lv_nmos[ids]*1e6
 let vcp_leg_ua = @n.xdut.xmmb2.nsg13_lv_nmos[ids]*1e6
-let nmos_follower_ua = @n.xdut.xmmln.nsg13_lv_nmos[ids]*1e6
-let pmos_follower_ua = @n.xdut.xmmlpb.nsg13_lv_pmos[ids]*1e6
-let loop_follower_ua = @n.xdut.xmmf.nsg13_lv_nmos[ids]*1e6
+let loop_follower_ua = @n.xdut.xmmf.nsg13_lv_pmos[ids]*1e6
 let ibias_ua = @n.xdut.xmm8.nsg13_lv_nmos[ids]*1e6
 print i7_ua tail_ua fold_ua mirror_ua reference_ua
-print vbp_leg_ua vcp_leg_ua nmos_follower_ua pmos_follower_ua loop_follower_ua ibias_ua
+print vbp_leg_ua vcp_leg_ua loop_follower_ua ibias_ua
 
 * INNER NODES
 let o1_v = v(xdut.o1)
-let g6_v = v(xdut.g6)
-let shift_v = v(xdut.g6) - v(xdut.o1)
 let fold_v = v(xdut.fb)
 let reference_drain_v = v(xdut.zt)
 let out_v = v(out)
-print o1_v g6_v shift_v fold_v reference_drain_v out_v
+let tail_v = v(xdut.tail)
+print o1_v tail_v fold_v reference_drain_v out_v
 .endc

@@ -14,8 +14,8 @@ set num_threads=1
 
 * NODES
 * Vectors made before the first analysis sit in the constants plot, so they last through both analyses.
-let settled = vector(9)
-let operating = vector(9)
+let settled = vector(8)
+let operating = vector(8)
 
 * RAMP FROM ZERO
 tran 10n 30u uic
@@ -27,8 +27,7 @@ let settled[3] = v(xdut.vcp)[last]
 let settled[4] = v(xdut.zt)[last]
 let settled[5] = v(xdut.vn7)[last]
 let settled[6] = v(xdut.o1)[last]
-let settled[7] = v(xdut.g6)[last]
-let settled[8] = v(out)[last]
+let settled[7] = v(out)[last]
 
 * DC OPERATING POINT
 op
@@ -39,8 +38,7 @@ let operating[3] = v(xdut.vcp)
 let operating[4] = v(xdut.zt)
 let operating[5] = v(xdut.vn7)
 let operating[6] = v(xdut.o1)
-let operating[7] = v(xdut.g6)
-let operating[8] = v(out)
+let operating[7] = v(out)
 
 * LARGEST DIFFERENCE
 let errors = abs(settled - operating)*1e3
@@ -51,9 +49,8 @@ let error_vcp_mv = errors[3]
 let error_zt_mv = errors[4]
 let error_vn7_mv = errors[5]
 let error_o1_mv = errors[6]
-let error_g6_mv = errors[7]
-let error_out_mv = errors[8]
-print error_nb_mv error_ibias_mv error_vbp_mv error_vcp_mv error_zt_mv error_vn7_mv error_o1_mv error_g6_mv error_out_mv
+let error_out_mv = errors[7]
+print error_nb_mv error_ibias_mv error_vbp_mv error_vcp_mv error_zt_mv error_vn7_mv error_o1_mv error_out_mv
 let startup_error_mv = vecmax(errors)
 print startup_error_mv
 .endc

@@ -303,16 +303,16 @@ test bench-startup-inside {zt 0.99 mV above its operating point at 30 us reads 0
     list [bench::near [bench::figure $values startup_error_mv] 0.99 0.003] \
         [bench::near [bench::figure $values error_zt_mv] 0.99 0.003] \
         [bench::near [bench::figure $values error_vbp_mv] 0.5 0.003] \
-        {*}[lmap node {nb ibias vcp vn7 o1 g6 out} {bench::near [bench::figure $values error_${node}_mv] 0 0.003}]
-} -result {ok ok ok ok ok ok ok ok ok ok}
+        {*}[lmap node {nb ibias vcp vn7 o1 out} {bench::near [bench::figure $values error_${node}_mv] 0 0.003}]
+} -result {ok ok ok ok ok ok ok ok ok}
 
-test bench-startup-outside {g6 1.01 mV below its operating point at 30 us reads 1.01 mV, the largest of the nodes} -body {
+test bench-startup-outside {o1 1.01 mV below its operating point at 30 us reads 1.01 mV, the largest of the nodes} -body {
     set values [bench::run startup startup_outside]
     list [bench::near [bench::figure $values startup_error_mv] 1.01 0.003] \
-        [bench::near [bench::figure $values error_g6_mv] 1.01 0.003] \
+        [bench::near [bench::figure $values error_o1_mv] 1.01 0.003] \
         [bench::near [bench::figure $values error_vbp_mv] 0.5 0.003] \
-        {*}[lmap node {nb ibias vcp zt vn7 o1 out} {bench::near [bench::figure $values error_${node}_mv] 0 0.003}]
-} -result {ok ok ok ok ok ok ok ok ok ok}
+        {*}[lmap node {nb ibias vcp zt vn7 out} {bench::near [bench::figure $values error_${node}_mv] 0 0.003}]
+} -result {ok ok ok ok ok ok ok ok ok}
 
 # HARNESS CHECKS
 test bench-harness-missing-bench {a bench file that is not there fails} -body {

@@ -25,7 +25,7 @@ test schematic-op-bench-devices {every device that the op bench probes is in the
         }
     }
     list [expr {[llength $probed] / 2}] $missing
-} -result {11 {}}
+} -result {9 {}}
 
 test schematic-cap-binary-current {the committed cap_binary.sch is what its generator writes} -body {
     set fresh [file join $root build test cap_binary.sch]
@@ -38,3 +38,25 @@ test schematic-cap-binary-current {the committed cap_binary.sch is what its gene
     close $channel
     expr {$written eq $committed}
 } -result 1
+
+test schematic-opamp-bodies {every PMOS body is on VDD and every NMOS body on VSS, so no device needs a well of its own} -body {
+    source [file join $root xschem opamp_devices.tcl]
+    lmap device $devices {
+        lassign $device name kind nets
+        expr {[lindex $nets 3] eq ($kind eq "pmos" ? "VDD" : "VSS") ? [continue] : $name}
+    }
+} -result {}
+
+test schematic-opamp-cc-units {Cc in the schematic is the units that cc_cap draws, from nz to OUT} -body {
+    source [file join $root xschem opamp_devices.tcl]
+    set channel [open [file join $root cells cc_cap.tcl]]
+    set script [read $channel]
+    close $channel
+    regexp {cmim_array cc_cap_array -unit (\S+) -pattern \{([A ]+)\}} $script -> unit pattern
+    set drawn [lrepeat [string length [string map {" " ""} $pattern]] [list cmim {nz OUT} ${unit}e-6 ${unit}e-6]]
+    set listed [lmap passive $passives {
+        lassign $passive name kind nets parameters
+        expr {[string match CC* $name] ? [list $kind $nets [dict get $parameters w] [dict get $parameters l]] : [continue]}
+    }]
+    list [llength $drawn] [expr {$listed eq $drawn}]
+} -result {4 1}

@@ -261,22 +261,68 @@ test sizing-topology {the committed device list holds the circuit the budget was
     sizing::check_topology [sizing::read_design [file join $::root xschem opamp_devices.tcl]]
 } -result {}
 
+# The committed device list with one edit, which must match
+proc sizing_rewired {name pattern replacement} {
+    set list [sizing::slurp [file join $::root xschem opamp_devices.tcl] "device list"]
+    if {![regsub -all $pattern $list $replacement list]} {
+        error "the device list has nothing that matches $pattern"
+    }
+    set path [file join $::root build test sizing_devices_$name.tcl]
+    sizing::write $path $list
+    return $path
+}
+
 test sizing-topology-rewired {M7 with its gate moved off vn7 fails} -setup {
-    set channel [open [file join $::root xschem opamp_devices.tcl]]
-    set list [read $channel]
-    close $channel
-    set rewired [file join $::root build test sizing_devices_rewired.tcl]
-    set channel [open $rewired w]
-    regsub {(M7 nmos .OUT )vn7 } $list {\1nb } list
-    puts -nonewline $channel $list
-    close $channel
+    set rewired [sizing_rewired rewired {(M7 nmos .OUT )vn7 } {\1nb }]
 } -body {
     sizing::check_topology [sizing::read_design $rewired]
 } -returnCodes error -match glob -result {*M7 is not on net vn7, which the budget expects}
 
+test sizing-topology-follower-reversed {MF with its drain and source swapped fails, as its current would no longer leave zt for vn7} -setup {
+    set path [sizing_rewired follower {(MF pmos \{)vn7 tail zt } {\1zt tail vn7 }]
+} -body {
+    sizing::check_topology [sizing::read_design $path]
+} -returnCodes error -match glob -result {*the drain of MF is zt, not vn7, which the budget expects}
+
+test sizing-topology-cc-unit {a Cc unit moved from nz to o1 fails} -setup {
+    set path [sizing_rewired cc_unit {(CC2 cmim \{)nz } {\1o1 }]
+} -body {
+    sizing::check_topology [sizing::read_design $path]
+} -returnCodes error -match glob -result {*passive CC2 is on o1 and OUT, not nz and OUT, which the budget expects}
+
+test sizing-topology-no-cc {a device list with no Cc unit fails} -setup {
+    set path [sizing_rewired no_cc {\n\s*\{CC[0-9]+ cmim [^\n]*} {}]
+} -body {
+    sizing::read_design $path
+} -returnCodes error -match glob -result {*has no cmim unit of Cc, named CC1 and on}
+
 test sizing-topology-missing {a device list that is not there fails} -body {
     sizing::read_design [sizing_case absent.tcl]
 } -returnCodes error -match glob -result {*there is no device list *sizing_absent.tcl}
+
+# BRANCH CURRENTS AND CC
+test sizing-reference-current {M7R carries MP7's current less MFB's, and M7 copies M7R} -body {
+    set design [sizing::read_design [file join $::root xschem opamp_devices.tcl]]
+    set current [sizing::branch_currents $design 5e-6]
+    list [expr {abs([dict get $current M7R] - ([dict get $current MP7] - [dict get $current MFB])) < 1e-15}] \
+        [expr {[dict get $current MF] == [dict get $current MFB]}] \
+        [expr {abs([dict get $current M7] - [sizing::ratio $design M7 M7R] * [dict get $current M7R]) < 1e-15}]
+} -result {1 1 1}
+
+test sizing-reference-off {an MFB that sinks all MP7 gives leaves M7R off and fails} -setup {
+    set path [sizing_rewired sink {(MFB nmos \{vn7 nb VSS VSS\}) \S+} {\1 400u}]
+} -body {
+    sizing::branch_currents [sizing::read_design $path] 5e-6
+} -returnCodes error -match glob -result {*MP7 gives no more than MFB sinks through MF, so M7R and M7 are off}
+
+# Units of 10 x 10 um and 5 x 20 um at typical and 27 C: 1.5 fF/um2 times 100 um2 plus 40 aF/um times
+# 40 um and 50 um of perimeter, 151.6 fF and 152 fF
+test sizing-cc-units {Cc is the sum of its units, each with its own area and perimeter} -body {
+    set limits [sizing::read_limits [file join $::root signoff opamp.limits.toml]]
+    set kit [sizing::read_kit $limits]
+    set design {cc {CC1 CC2} passives {CC1 {width 10e-6 length 10e-6} CC2 {width 5e-6 length 20e-6}}}
+    format %.1f [expr {[sizing::cc_value $design $kit typical 27] * 1e15}]
+} -result 303.6
 
 # TEMPLATE
 test sizing-template-unknown {a placeholder of no known kind fails} -body {

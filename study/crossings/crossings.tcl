@@ -25,11 +25,9 @@ namespace eval crossings {
         reference_ua {M7 reference (MP7)}
         vbp_leg_ua {vbp leg (MB1)}
         vcp_leg_ua {vcp leg (MB2)}
-        nmos_follower_ua {NMOS follower (MLN)}
-        pmos_follower_ua {PMOS follower (MLPB)}
         loop_follower_ua {loop follower (MF)}
     }
-    variable nodes {nb ibias vbp vcp zt vn7 o1 g6 out}
+    variable nodes {nb ibias vbp vcp zt vn7 o1 out}
 
     # Finding 15 of the review of the cascoded first stage
     variable tracking 0.08
@@ -163,10 +161,6 @@ proc crossings::figure {result name} {
     return $low
 }
 
-proc crossings::agrees {first second} {
-    return [expr {abs($first - $second) <= 1e-4 * max(abs($first), abs($second), 1e-9)}]
-}
-
 # GRADES
 # The grade, worst condition and headroom over the limit are the sizing script's. The headroom over the
 # working target is taken the same way.
@@ -219,7 +213,7 @@ proc crossings::levels {result figure} {
         }
     }
     set printed [figure $result $figure]
-    if {![agrees $printed [dict get $values $least]]} {
+    if {![sizing::agrees $printed [dict get $values $least]]} {
         error "crossings: [dict get $result path] has $figure $printed, but its least level is [dict get $values $least]"
     }
     return [dict create values $values least $least]
@@ -696,7 +690,7 @@ proc crossings::startup_section {spec results conditions} {
             continue
         }
         set errors [lmap node $nodes {figure $result error_${node}_mv}]
-        if {![agrees [tcl::mathfunc::max {*}$errors] [dict get $row value]]} {
+        if {![sizing::agrees [tcl::mathfunc::max {*}$errors] [dict get $row value]]} {
             error "crossings: [dict get $result path] has startup_error_mv [dict get $row value], but its largest node error is [tcl::mathfunc::max {*}$errors]"
         }
         lappend rows [concat $condition [lmap value $errors {format %.2g $value}] [list [format %.3g [dict get $row value]] $verdict]]
@@ -727,7 +721,7 @@ proc crossings::check_nominal {summary plain names} {
     foreach name $names {
         set nominal [figure $summary $name]
         set other [figure $plain $name]
-        if {$nominal eq "" || $other eq "" || ![agrees $nominal $other]} {
+        if {$nominal eq "" || $other eq "" || ![sizing::agrees $nominal $other]} {
             error "crossings: [dict get $summary path] has $name '$nominal' without mismatch, and [dict get $plain path] '$other'"
         }
     }
@@ -876,7 +870,7 @@ proc crossings::document {} {
 
     set lines [list "$generated Run `study/crossings/run.sh` and then `tclsh study/crossings/crossings.tcl` from the top of the repository to make it again." ""]
     lappend lines "# The op-amp at the crossings" ""
-    lappend lines "The op-amp is the two-stage Miller amplifier of doc/opamp.md, a folded-cascode first stage with a level shift into a class-A second stage, for 1.2 V and 1 pF. The slow and fast sign-off corners move process, supply, temperature, passives and reference current together. The ranges also allow the four crossings below, which the sign-off does not run, and we take the schematic through all seven conditions with study/crossings/crossings.toml. The binding rows are graded as in doc/sizing.md, the ac bench's three input levels are set side by side, and we check branch tracking, start-up from a supply ramp and the yield over mismatch samples." ""
+    lappend lines "The op-amp is the two-stage Miller amplifier of doc/opamp.md, a folded-cascode first stage that drives a class-A second stage, for 1.2 V and 1 pF. The slow and fast sign-off corners move process, supply, temperature, passives and reference current together. The ranges also allow the four crossings below, which the sign-off does not run, and we take the schematic through all seven conditions with study/crossings/crossings.toml. The binding rows are graded as in doc/sizing.md, the ac bench's three input levels are set side by side, and we check branch tracking, start-up from a supply ramp and the yield over mismatch samples." ""
     lappend lines [condition_section $corners $conditions] ""
     lappend lines "Every figure comes from `signoff sim study/crossings/crossings.toml BENCH --schematic --corner CONDITION`, saved by study/crossings/run.sh in study/crossings/results/CONDITION/BENCH.txt with the command as its first line." ""
     set targets {}

@@ -5,8 +5,8 @@ namespace eval tables {
     variable devices {sg13_lv_nmos sg13_lv_pmos}
     variable corners {mos_tt mos_ss mos_ff}
     variable temperatures {-40 27 125}
-    variable lengths {0.13 0.2 0.3 0.5 1 1.5 2 4}
-    variable drain_lengths {0.13 0.2 0.3 0.5 1}
+    variable lengths {0.13 0.2 0.3 0.5 0.7 1 1.5 2 4}
+    variable drain_lengths {0.13 0.2 0.3 0.5 0.7 1}
     variable targets {16 20}
     variable drain_temperature 125
     variable width 10

@@ -58,6 +58,11 @@ proc sizing::series {items} {
     return "[join [lrange $items 0 end-1] {, }] and [lindex $items end]"
 }
 
+# Two printed figures of one quantity agree to the digits signoff prints
+proc sizing::agrees {first second} {
+    return [expr {abs($first - $second) <= 1e-4 * max(abs($first), abs($second), 1e-9)}]
+}
+
 proc sizing::percent {fraction} {
     return "[fixed [expr {100 * $fraction}] 1]%"
 }
@@ -235,9 +240,10 @@ proc sizing::read_benches {} {
     set depth [lindex [bench_match ac {^\.param\s+below_vdd=(\S+)()$}] 0]
     lassign [bench_match step {^vinp\s+inp\s+0\s+pulse\(\{vdd-(\S+)\}\s+\{vdd-(\S+)\}}] low high
     set window [lindex [bench_match offset {^let\s+in_window\s*=\s*abs\(vos_mv\)\s+le\s+(\S+)()$}] 0]
+    set op_depth [lindex [bench_match op {^vinp\s+inp\s+0\s+\{vdd-(\S+)\}()$}] 0]
     return [dict create reference [spice_number $reference] load [spice_number $load] \
         depth [spice_number $depth] step [expr {[spice_number $low] - [spice_number $high]}] \
-        window [spice_number $window]]
+        window [spice_number $window] op_depth [spice_number $op_depth]]
 }
 
 # KIT FILES
@@ -342,6 +348,16 @@ proc sizing::cmim {kit corner temperature width length} {
     return [expr {$plain * (1 + [dict get $kit cmim tc1] * $delta + [dict get $kit cmim tc2] * $delta * $delta)}]
 }
 
+# Cc is its units in parallel, each with its own area and perimeter
+proc sizing::cc_value {design kit corner temperature} {
+    set total 0.0
+    foreach unit [dict get $design cc] {
+        set passive [dict get $design passives $unit]
+        set total [expr {$total + [cmim $kit $corner $temperature [dict get $passive width] [dict get $passive length]]}]
+    }
+    return $total
+}
+
 # The r3_cmc card changes the body width once more by xw, which it takes in microns. An ngspice run of
 # the kit's resistor at the three corners gives the same values.
 proc sizing::body_change {microns} {
@@ -360,10 +376,12 @@ proc sizing::resistor {kit kind corner temperature width length} {
 }
 
 # DEVICE LIST
+# Declared, so that sourcing the list sets these here and never a global of the same name
 namespace eval sizing::design {
     variable devices
     variable passives
     variable ports
+    variable rows
 }
 
 proc sizing::read_design {path} {
@@ -392,14 +410,30 @@ proc sizing::read_design {path} {
         dict lappend design order $name
     }
     foreach passive $design::passives {
-        lassign $passive name kind nets parameters
-        dict set design passives $name [dict create kind $kind nets $nets \
-            width [dict get $parameters w] length [dict get $parameters l]]
-    }
-    foreach name {RZ CC} kinds {{rhigh rppd} cmim} {
-        if {![dict exists $design passives $name] || [dict get $design passives $name kind] ni $kinds} {
-            error "sizing: $path has no [join $kinds { or }] named $name"
+        if {[llength $passive] != 4} {
+            error "sizing: the passive '$passive' in $path does not have four fields"
         }
+        lassign $passive name kind nets parameters
+        if {[catch {dict size $parameters}] || ![dict exists $parameters w] || ![dict exists $parameters l]} {
+            error "sizing: passive $name in $path has no w and l"
+        }
+        dict set design passives $name [dict create kind $kind nets $nets \
+            width [spice_number [dict get $parameters w]] length [spice_number [dict get $parameters l]]]
+    }
+    if {![dict exists $design passives RZ] || [dict get $design passives RZ kind] ni {rhigh rppd}} {
+        error "sizing: $path has no rhigh or rppd named RZ"
+    }
+
+    # Cc units
+    dict set design cc [lmap name [dict keys [dict get $design passives]] {
+        if {![regexp {^CC[0-9]+$} $name]} continue
+        if {[dict get $design passives $name kind] ne "cmim"} {
+            error "sizing: $name in $path is a [dict get $design passives $name kind], not a cmim"
+        }
+        set name
+    }]
+    if {[dict get $design cc] eq ""} {
+        error "sizing: $path has no cmim unit of Cc, named CC1 and on"
     }
     return $design
 }
@@ -427,28 +461,24 @@ namespace eval sizing {
         MB1 {sink of the vbp leg, equal to M8}
         MB1C {cascode of MB1}
         MB2 {sink of the vcp leg}
-        MLNB {sink of the NMOS follower MLN}
-        MFB {sink of the follower MF}
+        MFB {sink of the follower MF, mirrored from M8}
         M1 {input pair, gate INP}
         M2 {input pair, gate INN}
         M9C {cascode of M9}
         M10C {cascode of M10}
         M9 {NMOS mirror input}
         M10 {NMOS mirror output}
-        MLN {NMOS follower from o1 to ls}
         M7 {output sink, mirrored from M7R}
         M7R {reference of M7 at node zt}
-        MF {NMOS follower that closes M7R's loop}
+        MF {PMOS follower from the tail to zt, which closes M7R's loop}
         MPB {PMOS diode that makes vbp}
         M3 {fold source, mirrored from MPB}
         M4 {fold source, mirrored from MPB}
         M3C {PMOS cascode, gate vcp}
         M4C {PMOS cascode, gate vcp}
         MPC {PMOS diode that makes vcp}
-        MLPB {current source of MLP}
-        MLP {PMOS follower from ls to g6, body on g6}
-        MP7 {current source of M7R}
-        M6 {output common source}
+        MP7 {current source of zt, mirrored from MPB}
+        M6 {output common source, gate o1}
     }
 
     # Each device with the net it must share with another
@@ -456,22 +486,38 @@ namespace eval sizing {
         MNC8 M8 nb   MB1C MB1 d1   MPB MB1C vbp   MPC MB2 vcp
         M1 M5 tail   M2 M5 tail   M1 M4 fb   M2 M3 fa   M4C M4 fb   M3C M3 fa
         M9C M3C d3   M10C M4C o1   M9 M9C s9   M10 M10C s10   M9 M9C d3
-        MLN M10C o1   MLN MLNB ls   MLP MLNB ls   MLP MLPB g6   M6 MLPB g6
-        M7R MP7 zt   MF M7R zt   MF MFB vn7   M7 MFB vn7   M6 M7 OUT
+        M6 M10C o1   M7R MP7 zt   MF M7R zt   MF M5 tail   MF MFB vn7   M7 MFB vn7   M6 M7 OUT
     }
 
     # Mirror outputs with their references
     variable mirrors {
-        M5 M8   MB1 M8   MB2 M8   MLNB M8   MFB M8
-        M3 MPB   M4 MPB   MLPB MPB   MP7 MPB
+        M5 M8   MB1 M8   MB2 M8   MFB M8
+        M3 MPB   M4 MPB   MP7 MPB
         M10 M9   M7 M7R
     }
+
+    # Pins the sums rest on. MF's current leaves zt for vn7, and M6's gate is o1.
+    variable terminals {
+        MF {kind pmos drain vn7 gate tail source zt}
+        M6 {kind pmos gate o1 source VDD}
+        M7R {drain zt gate vn7}
+    }
+
+    # Passives with the nets they join, Cc units aside
+    variable passive_nets {
+        RZ {o1 nz}
+        CZ {vn7 VSS}
+    }
+    variable cc_nets {nz OUT}
 }
 
 proc sizing::check_topology {design} {
     variable roles
     variable links
     variable mirrors
+    variable terminals
+    variable passive_nets
+    variable cc_nets
     foreach name [dict get $design order] {
         if {![dict exists $roles $name] && ![dummy $design $name]} {
             error "sizing: the budget has no role for device $name"
@@ -497,6 +543,27 @@ proc sizing::check_topology {design} {
             error "sizing: $output and $reference are not of one type"
         }
     }
+    dict for {name expected} $terminals {
+        dict for {pin net} $expected {
+            if {[dict get [device $design $name] $pin] ne $net} {
+                error "sizing: the $pin of $name is [dict get [device $design $name] $pin], not $net, which the budget expects"
+            }
+        }
+    }
+
+    # Passives
+    dict for {name passive} [dict get $design passives] {
+        if {[dict exists $passive_nets $name]} {
+            set nets [dict get $passive_nets $name]
+        } elseif {$name in [dict get $design cc]} {
+            set nets $cc_nets
+        } else {
+            error "sizing: the budget has no role for passive $name"
+        }
+        if {[lsort [dict get $passive nets]] ne [lsort $nets]} {
+            error "sizing: passive $name is on [join [dict get $passive nets] { and }], not [join $nets { and }], which the budget expects"
+        }
+    }
 }
 
 # A dummy's drain and source sit on one net, so it carries no current
@@ -515,21 +582,26 @@ proc sizing::ratio {design output reference} {
 
 proc sizing::branch_currents {design reference} {
     set current [dict create M8 $reference MNC8 $reference]
-    foreach name {M5 MB1 MB2 MLNB MFB} {
+    foreach name {M5 MB1 MB2 MFB} {
         dict set current $name [expr {[ratio $design $name M8] * $reference}]
     }
     dict set current MB1C [dict get $current MB1]
     dict set current MPB [dict get $current MB1]
     dict set current MPC [dict get $current MB2]
-    foreach name {M3 M4 MLPB MP7} {
+    foreach name {M3 M4 MP7} {
         dict set current $name [expr {[ratio $design $name MPB] * [dict get $current MPB]}]
     }
-    dict set current M7R [dict get $current MP7]
-    dict set current M7 [expr {[ratio $design M7 M7R] * [dict get $current M7R]}]
-    dict set current M6 [dict get $current M7]
-    dict set current MLN [dict get $current MLNB]
-    dict set current MLP [dict get $current MLPB]
+
+    # M7 reference
+    # MF takes MFB's current out of zt, so M7R carries what MP7 gives less that
     dict set current MF [dict get $current MFB]
+    set rest [expr {[dict get $current MP7] - [dict get $current MF]}]
+    if {$rest <= 0} {
+        error "sizing: MP7 gives no more than MFB sinks through MF, so M7R and M7 are off"
+    }
+    dict set current M7R $rest
+    dict set current M7 [expr {[ratio $design M7 M7R] * $rest}]
+    dict set current M6 [dict get $current M7]
 
     # Folded branches
     set half [expr {[dict get $current M5] / 2}]
@@ -697,17 +769,17 @@ proc sizing::budget {design limits kit benches name} {
     set reference [expr {[dict get $benches reference] * [dict get $corner ibias_scale]}]
     set load [dict get $benches load]
     set current [branch_currents $design $reference]
-    set cc [cmim $kit $name $temperature [dict get $design passives CC width] [dict get $design passives CC length]]
+    set cc [cc_value $design $kit $name $temperature]
     set rz [resistor $kit [dict get $design passives RZ kind] $name $temperature [dict get $design passives RZ width] [dict get $design passives RZ length]]
     set budget [dict create corner $name vdd $vdd reference $reference cc $cc rz $rz current $current]
 
     # Operating points
     set points {}
-    foreach device {M1 M3 M4 M4C M9 M10 M10C MLN MLP MPC M6 M7} {
+    foreach device {M1 M3 M4 M4C M9 M10 M10C MPC MF M6 M7} {
         dict set points $device [operating_point $design $device [dict get $current $device] $corner]
     }
     dict set budget points $points
-    foreach device {M1 M3 M9 M6 MLP} {
+    foreach device {M1 M3 M9 M6} {
         set gm([string tolower $device]) [dict get $points $device gm]
     }
     foreach device {M1 M4 M4C M10 M10C M6 M7} {
@@ -734,23 +806,20 @@ proc sizing::budget {design limits kit benches name} {
     dict set budget gain_db [expr {20 * log10($first * $second)}]
 
     # Poles and zeros
-    set cgg6 [dict get $points M6 cgg]
-    set c1 [expr {$cgg6 + [dict get $points MLP cgg]}]
+    set c1 [dict get $points M6 cgg]
     set unity [expr {$gm(m1) / (2 * $pi * $cc)}]
     set second_pole [expr {$gm(m6) * $cc / ($c1 * $load + $cc * ($c1 + $load)) / (2 * $pi)}]
-    set shift_pole [expr {$gm(mlp) / (2 * $pi * $cgg6)}]
     set mirror_pole [expr {$gm(m9) / (2 * $pi * ([dict get $points M9 cgg] + [dict get $points M10 cgg]))}]
     set excess [expr {$rz - 1.0 / $gm(m6)}]
     set rz_zero [expr {1.0 / (2 * $pi * $cc * abs($excess))}]
     set rz_pole [expr {1.0 / (2 * $pi * $rz * $c1)}]
     set gain [expr {$first * $second}]
-    set poles [list [expr {$unity / $gain}] $second_pole $shift_pole $mirror_pole $rz_pole]
+    set poles [list [expr {$unity / $gain}] $second_pole $mirror_pole $rz_pole]
     set zeros [list [list [expr {2 * $mirror_pole}] 1] [list $rz_zero [expr {$excess > 0}]]]
     lassign [crossing $gain $poles $zeros [expr {$unity / 100}] [expr {$unity * 100}]] ugf margin
     dict set budget c1 $c1
     dict set budget unity $unity
     dict set budget second_pole $second_pole
-    dict set budget shift_pole $shift_pole
     dict set budget mirror_pole $mirror_pole
     dict set budget rz_zero $rz_zero
     dict set budget rz_left [expr {$excess > 0}]
@@ -780,14 +849,18 @@ proc sizing::budget {design limits kit benches name} {
     }
 
     # Systematic offset
-    # o1 sits at vdd less Vsg6 and Vsg of MLP plus Vgs of MLN, d3 at Vgs of M9. The difference
-    # unbalances the first stage by (o1 - d3) / Rout1, which the pair takes back with OUT above INP.
-    set o1 [expr {$vdd - [dict get $points M6 vgs] - [dict get $points MLP vgs] + [dict get $points MLN vgs]}]
+    # o1 sits at vdd less Vsg6, d3 at Vgs of M9. The difference unbalances the first stage by
+    # (o1 - d3) / Rout1, which the pair takes back with OUT above INP.
+    set o1 [expr {$vdd - [dict get $points M6 vgs]}]
     set d3 [dict get $points M9 vgs]
     dict set budget o1 $o1
     dict set budget d3 $d3
-    dict set budget shift [expr {$vdd - [dict get $points M6 vgs] - $o1}]
     dict set budget systematic [expr {($o1 - $d3) / $first}]
+
+    # M7 reference nodes
+    set tail [expr {$vdd - [dict get $benches op_depth] - [dict get $points M1 vgs]}]
+    dict set budget tail_node $tail
+    dict set budget zt [expr {$tail + [dict get $points MF vgs]}]
 
     # Offset sigma
     set parts {}
@@ -821,10 +894,7 @@ proc sizing::pairs {text where} {
 }
 
 proc sizing::read_result {path bench corner} {
-    variable number
-    set text [string trimright [slurp $path "result file"] \n]
-    set lines [split $text \n]
-    set result [dict create path $path bench $bench corner $corner figures {} spread {} failure "" rows {}]
+    set lines [split [string trimright [slurp $path "result file"] \n] \n]
     set command [lindex $lines 0]
     if {![regexp {^signoff sim (\S+) (\w+) --schematic --corner (\w+)(?: --samples ([0-9]+))?(?: -j [0-9]+)?$} $command -> config run_bench run_corner samples]} {
         error "sizing: line 1 of $path is not a signoff sim command: $command"
@@ -832,10 +902,18 @@ proc sizing::read_result {path bench corner} {
     if {$run_bench ne $bench || $run_corner ne $corner} {
         error "sizing: $path was made by '$command', not by the $bench run at $corner"
     }
+    set result [read_output $path [lrange $lines 1 end] 2 $bench $corner]
     dict set result command $command
     dict set result config $config
-    set count 1
-    foreach line [lrange $lines 1 end] {
+    return $result
+}
+
+# Signoff's lines after the command, the first of them line FIRST of the file
+proc sizing::read_output {path lines first bench corner} {
+    variable number
+    set result [dict create path $path bench $bench corner $corner figures {} spread {} failure "" rows {}]
+    set count [expr {$first - 1}]
+    foreach line $lines {
         incr count
         set where "line $count of $path"
         if {[regexp {^Not a sign-off\. } $line]} {
@@ -1134,12 +1212,31 @@ proc sizing::device_section {design budgets kit benches} {
         lappend rows $row
     }
     lappend lines [table {Item Typical Slow Fast} $rows] ""
-    set cc [dict get $design passives CC]
     set rz [dict get $design passives RZ]
     lappend lines "- IBIAS is the benches' [figure [expr {[dict get $benches reference] * 1e6}]] uA times the corner's ibias_scale." \
-        "- Cc is the kit's cap_cmim of [figure [expr {[dict get $cc width] * 1e6}]] x [figure [expr {[dict get $cc length] * 1e6}]] um. Its value is the corner's cap_carea times the area plus [figure [expr {[dict get $kit cmim cjsw] * 1e18}]] aF per um of perimeter, with the model's temperature coefficients." \
+        [cc_text $design $kit] \
         "- Rz is the kit's [dict get $rz kind] of w [figure [expr {[dict get $rz width] * 1e6}]] um and l [figure [expr {[dict get $rz length] * 1e6}]] um. Its value is 2 rzspec / w for the two heads plus the corner's rsh_[dict get $rz kind] times l over the body width, with the model's temperature coefficients. The body width is w [body_change [expr {-[dict get $kit [dict get $rz kind] offset] * 1e6}]] in the subcircuit and [body_change [dict get $kit [dict get $rz kind] xw]] more in the r3_cmc card."
     return [join $lines \n]
+}
+
+proc sizing::count_word {count} {
+    set words {zero one two three four five six seven eight nine ten}
+    return [expr {$count < [llength $words] ? [lindex $words $count] : $count}]
+}
+
+proc sizing::cc_text {design kit} {
+    set sizes {}
+    foreach unit [dict get $design cc] {
+        set passive [dict get $design passives $unit]
+        dict lappend sizes "[figure [expr {[dict get $passive width] * 1e6}]] x [figure [expr {[dict get $passive length] * 1e6}]] um" $unit
+    }
+    set groups [lmap {size units} $sizes {string cat [series $units] " of " $size}]
+    set perimeter "[figure [expr {[dict get $kit cmim cjsw] * 1e18}]] aF per um of"
+    set count [llength [dict get $design cc]]
+    if {$count == 1} {
+        return "- Cc is the kit's cap_cmim [lindex $groups 0]. Its value is the corner's cap_carea times the area plus $perimeter perimeter, with the model's temperature coefficients."
+    }
+    return "- Cc is [count_word $count] of the kit's cap_cmim units in parallel, [series $groups]. Each unit's value is the corner's cap_carea times its area plus $perimeter its perimeter, with the model's temperature coefficients, and Cc is their sum."
 }
 
 proc sizing::branch_section {design budgets} {
@@ -1151,10 +1248,9 @@ proc sizing::branch_section {design budgets} {
         {Fold source, each} {M3 M4}
         {Input device, each} {M1 M2}
         {Folded branch, each} {M3C M9C M9 M4C M10C M10}
-        {NMOS follower} {MLNB MLN}
-        {PMOS follower} {MLPB MLP}
-        {M7 reference} {MP7 M7R}
+        {Current source of zt} {MP7}
         {M7 loop follower} {MFB MF}
+        {M7 reference, MP7 less MF} {M7R}
         {Output} {M7 M6}
     }
     set rows {}
@@ -1178,7 +1274,7 @@ proc sizing::branch_section {design budgets} {
 
 proc sizing::point_section {budgets} {
     set rows {}
-    foreach device {M1 M3 M9 M4C M10C MLN MLP MPC M6 M7} {
+    foreach device {M1 M3 M9 M4C M10C MPC MF M6 M7} {
         set row [list $device]
         foreach budget $budgets {
             lappend row [fixed [dict get $budget points $device gm_id] 1]
@@ -1205,9 +1301,8 @@ proc sizing::budget_rows {budgets} {
         {Second-stage gain (dB)} {second_db 1 1}
         {DC gain (dB)} {gain_db 1 1}
         {gm1 / (2 pi Cc) (MHz)} {unity 1e-6 1}
-        {C1, Cgg of M6 and MLP (fF)} {c1 1e15 1}
+        {C1, Cgg of M6 (fF)} {c1 1e15 1}
         {Second pole (MHz)} {second_pole 1e-6 1}
-        {Level-shift pole (MHz)} {shift_pole 1e-6 1}
         {Mirror pole, its zero at twice (MHz)} {mirror_pole 1e-6 1}
         {Rz zero (MHz)} {rz_zero 1e-6 1}
         {Rz pole, 1 / (2 pi Rz C1) (MHz)} {rz_pole 1e-6 1}
@@ -1224,6 +1319,8 @@ proc sizing::budget_rows {budgets} {
         {M7 Vds at 6 dB (V)} {rails.1 1 3}
         {Swing (V)} {rails.2 1 3}
         {Swing headroom over its limit (%)} {rails.3 100 1}
+        {Tail node, vcm less Vgs of M1 (V)} {tail_node 1 3}
+        {zt, the tail node plus Vsg of MF (V)} {zt 1 3}
         {o1 less d3 (V)} {offset.difference 1 3}
         {Systematic offset (mV)} {systematic 1e3 3}
         {Offset sigma, pair (mV)} {shares.pair 1e3 2}
@@ -1278,34 +1375,47 @@ proc sizing::unequal_lengths {design} {
     return $names
 }
 
+# The mirror legs of a length of their own, as a sentence
+proc sizing::legs_text {design} {
+    set legs [unequal_lengths $design]
+    if {$legs eq ""} {
+        return "Every mirror leg has its reference's length."
+    }
+    set lengths [lsort -unique -real [lmap name $legs {expr {[dict get [device $design $name] length] * 1e6}}]]
+    set lengths [join [lmap length $lengths {figure $length}] { and }]
+    if {[llength $legs] == 1} {
+        return "Only the L = $lengths um leg [lindex $legs 0] has a length of its own, and for it the W/L ratio holds in weak inversion only."
+    }
+    return "Only the L = $lengths um legs [series $legs] have a length of their own, and for them the W/L ratio holds in weak inversion only."
+}
+
 proc sizing::budget_section {design budgets benches} {
     set lines {}
-    set legs [unequal_lengths $design]
-    set lengths [lsort -unique -real [lmap name $legs {expr {[dict get [device $design $name] length] * 1e6}}]]
-    set widths [lmap name {M1 M3 M4C M9 M10C MLN MLP MPC M6 M7} {
+    set widths [lmap name {M1 M3 M4C M9 M10C MPC MF M6 M7} {
         set device [device $design $name]
         expr {[dict get $device width] * 1e6 / [dict get $device fingers]}
     }]
     lappend lines "We budget each corner of the limits file by hand from the gm/Id tables in study/gmid/tables and the device list." ""
     lappend lines "### Assumptions" "" \
-        "- Each mirror copies its reference by the ratio of W when the lengths are equal, and by the ratio of W/L otherwise. Only the L = [join [lmap length $lengths {figure $length}] { and }] um legs [series $legs] have a length of their own, and for them the W/L ratio holds in weak inversion only. No mirror error from unequal drain voltages is counted." \
+        "- Each mirror copies its reference by the ratio of W when the lengths are equal, and by the ratio of W/L otherwise. [legs_text $design] No mirror error from unequal drain voltages is counted." \
         "- The folded branches carry the fold source's current less half the tail." \
-        "- gm/Id, gds and Cgg come from the tables at each device's current density. The tables are for one finger of 10 um at |Vds| 0.6 V with source and body at 0 V, so the gds of a device at a lower Vds comes out low, and MLN's body effect is left out." \
+        "- MF carries the current of MFB, so M7R carries that of MP7 less MFB's, and M7 copies M7R." \
+        "- gm/Id, gds and Cgg come from the tables at each device's current density. The tables are for one finger of 10 um at |Vds| 0.6 V with source and body at 0 V, so the gds of a device at a lower Vds comes out low. The body effect of M1, whose source is the tail, and of MF, whose body is on VDD, is left out." \
         "- The budget's devices have fingers of [figure [tcl::mathfunc::min {*}$widths]] to [figure [tcl::mathfunc::max {*}$widths]] um. A narrower finger has a higher threshold, so at equal gm/Id its Vgs is above the table's, by up to 31 mV for fingers of 1 to 5 um, while its Id/W stays within about 6% (study/gmid/README.md)." \
-        "- The level shift passes o1 to g6 with a gain of 1." \
-        "- C1 holds Cgg of M6 and of MLP at the level-shift node ls, and C2 is CL = [figure [expr {[dict get $benches load] * 1e12}]] pF. Junction capacitances are left out, as the tables do not hold them." ""
+        "- C1 is Cgg of M6 at o1, and C2 is CL = [figure [expr {[dict get $benches load] * 1e12}]] pF. Junction capacitances, such as those of the M4C and M10C drains at o1, are left out, as the tables do not hold them." ""
     lappend lines "### Branch currents" "" [branch_section $design $budgets] ""
     lappend lines "### Operating points" "" [point_section $budgets] ""
     lappend lines "### Figures" "" [budget_rows $budgets] ""
     lappend lines "The figures come from these sums." "" \
         "- Rout1 is the cascode above o1, (1 + gm ro) of M4C times ro of M4 and M1 in parallel, in parallel with the cascode below, (1 + gm ro) of M10C times ro of M10. The first-stage gain is gm1 Rout1, the second gm6 over gds6 + gds7." \
-        "- The second pole is gm6 Cc / (C1 C2 + Cc (C1 + C2)). The level-shift pole is gm of MLP over Cgg of M6. The mirror pole is gm9 over Cgg of M9 and M10, with its zero at twice that. Rz - 1/gm6 sets the zero at 1 / (2 pi Cc (Rz - 1/gm6)), in the left half-plane when Rz is the larger." \
+        "- The second pole is gm6 Cc / (C1 C2 + Cc (C1 + C2)). The mirror pole is gm9 over Cgg of M9 and M10, with its zero at twice that. Rz - 1/gm6 sets the zero at 1 / (2 pi Cc (Rz - 1/gm6)), in the left half-plane when Rz is the larger." \
         "- The phase margin and the 0 dB crossing are those of a loop model with the DC gain, a dominant pole that puts gm1 / (2 pi Cc) at unity, and the poles and zeros above." \
         "- Rising, the pair takes the whole tail from one side, so o1 slews at min(tail, I3) / Cc. Falling, the first stage gives the same, and M7 must also sink the current of CL and Cc at I7 / (CL + Cc)." \
         "- The bench's slew is read from 20 to 80% of a [figure [dict get $benches step]] V step, which the pair does not take fully switched. The 20 to 80% figures and the settling come from a follower whose error falls at the first stage's slew times tanh(e / (2 / (gm/Id)1)), but no faster than I7 / (CL + Cc) on the falling edge. Its small-signal time constant is Cc / gm1." \
         "- Power is vdd times the current into every PMOS source and NMOS drain on VDD, with IBIAS, which the benches take from VDD." \
         "- The swing rows are gmid::swing_vds for M6 and M7 at their gm/Id, the Vds at which each device's gm/gds is 6 dB below its value at 0.6 V. The gds tables exist only at 125 C, so only the slow corner has them. The bench instead reads the whole stage's gain, which depends on gds6 + gds7 together, so this estimate is pessimistic." \
-        "- The systematic offset is (o1 - d3) / (gm1 Rout1), with o1 at vdd - Vsg6 - Vsg of MLP + Vgs of MLN and d3 at Vgs of M9, all from the tables. A positive value puts OUT above INP." \
+        "- The tail node sits at vcm, vdd - [figure [dict get $benches op_depth]] V, less Vgs of M1, and zt at the tail node plus Vsg of MF, both from the tables." \
+        "- The systematic offset is (o1 - d3) / (gm1 Rout1), with o1 at vdd - Vsg6 and d3 at Vgs of M9, both from the tables. A positive value puts OUT above INP." \
         "- The offset sigma is the Pelgrom sum of the pair, the fold sources M3/M4 and the NMOS mirror M9/M10, each pair's sqrt(2) (AVT, and the current factor term over gm/Id) / sqrt(W L), referred to the input by its gm over gm1. The yield estimate is the share of a normal distribution with that sigma about the systematic offset that lies within 5 mV."
     return [join $lines \n]
 }
@@ -1434,7 +1544,7 @@ proc sizing::mismatch_section {limits folder} {
 }
 
 # Hand figure against the simulated one, by corner
-proc sizing::comparison_section {limits budgets folder results} {
+proc sizing::comparison_section {design limits budgets folder results} {
     variable corners
     set nominal {}
     foreach corner $corners {
@@ -1491,9 +1601,11 @@ proc sizing::comparison_section {limits budgets folder results} {
         {Tail, M5} tail op tail_ua uA
         {Fold source, M4} fold op fold_ua uA
         {Folded branch, M10} mirror op mirror_ua uA
-        {M7 reference, MP7} reference op reference_ua uA
+        {Current source of zt, MP7} reference op reference_ua uA
+        {M7 loop follower, MF} follower op loop_follower_ua uA
         {o1} o1 op o1_v V
-        {g6 less o1} shift op shift_v V
+        {Tail node} tail_node op tail_v V
+        {zt} zt op reference_drain_v V
         {M4 Vsd} vsd op fold_v V
     }
     set point_rows {}
@@ -1520,7 +1632,7 @@ proc sizing::comparison_section {limits budgets folder results} {
     set lines {}
     lappend lines "We set each hand figure beside the simulated one of the same kind. Gain, UGF and phase margin are compared at vcm, where the budget is made, and not at the worst of the ac bench's three input levels. The last column is the simulated figure over the hand figure, for the gain as a ratio of voltage gains." ""
     lappend lines [table {Figure Corner Hand Simulated {Simulated / hand}} $rows] ""
-    lappend lines "The op bench gives the operating point of the follower with INP at vcm. Its M4 Vsd is vdd less its fold_v, the voltage at fb." ""
+    lappend lines "The op bench gives the operating point of the follower with INP at vcm. Its M4 Vsd is vdd less its fold_v, the voltage at fb, its tail node is tail_v and its zt is reference_drain_v." ""
     lappend lines [table {Quantity Corner Hand {op bench} {op bench / hand}} $point_rows] ""
     set commands [lmap corner $corners {string cat "- $corner: `" [dict get $nominal $corner op command] "`"}]
     lappend lines "The op runs:" "" {*}$commands ""
@@ -1529,7 +1641,7 @@ proc sizing::comparison_section {limits budgets folder results} {
     } else {
         lappend lines "These figures differ from their hand estimate by more than a factor of 2:" "" {*}[lmap item $flagged {string cat "- " $item}]
     }
-    lappend lines "" "What the differences show:" "" {*}[comparison_notes $budgets $ratios $differences]
+    lappend lines "" "What the differences show:" "" {*}[comparison_notes $design $budgets $ratios $differences $nominal $results]
     return [join $lines \n]
 }
 
@@ -1537,7 +1649,7 @@ proc sizing::corner_list {values digits unit} {
     return "[series [lmap value $values {fixed $value $digits}]]$unit at typical, slow and fast"
 }
 
-proc sizing::comparison_notes {budgets ratios differences} {
+proc sizing::comparison_notes {design budgets ratios differences nominal results} {
     variable corners
     set notes {}
     set gain [lmap corner $corners {expr {-[dict get $differences gain $corner]}}]
@@ -1546,8 +1658,19 @@ proc sizing::comparison_notes {budgets ratios differences} {
     lappend notes "- The hand DC gain is above the simulated one by [corner_list $gain 1 " dB"]. It takes every gds from the tables at |Vds| 0.6 V. The op bench puts M3 and M4 at a Vsd of [corner_list $vsd 3 " V"], near or below their 2 / (gm/Id) of [corner_list $saturation 3 " V"], and the cascodes run below 0.6 V too, so their gds in the circuit is larger than the table's and Rout1 smaller."
     set product [lmap corner $corners {expr {[dict get $ratios systematic $corner] * [dict get $ratios gain $corner]}}]
     lappend notes "- The systematic offset is (o1 - d3) over the first-stage gain, so it carries that gain's error. The offset's ratio times the gain's ratio is [corner_list $product 2 ""]."
+    set ugf [lmap corner $corners {dict get $ratios ugf $corner}]
+    set plateau [lmap budget $budgets {expr {[dict get $budget gm1] * ([dict get $budget rz] - 1.0 / [dict get $budget gm6])}}]
+    set early [lmap budget $budgets corner $corners {
+        if {![dict get $budget rz_left] || [dict get $budget rz_zero] >= [dict get $budget second_pole]} continue
+        set corner
+    }]
+    if {$early eq ""} {
+        lappend notes "- The simulated UGF over the model's 0 dB crossing is [corner_list $ugf 2 ""]."
+    } else {
+        lappend notes "- The Rz zero lies below the second pole at [series $early]. Between the two the model's gain levels off near gm1 (Rz - 1/gm6), which is [corner_list $plateau 2 ""], and where that is near 1 a small change of gm1 or Rz moves the crossing a long way. The simulated UGF over the model's is [corner_list $ugf 2 ""]."
+    }
     set margin [lmap corner $corners {dict get $differences pm $corner}]
-    lappend notes "- The loop model lumps the level-shift node ls into C1 and has no pole of its own for MLN or for the capacitance at o1. Each pole it leaves out could only lower the margin. The simulated margin differs from the hand one by [corner_list $margin 1 " deg"]."
+    lappend notes "- The loop model takes C1 as Cgg of M6 alone and has no pole for the M7 reference loop at vn7. The junction capacitance at o1 that it leaves out would lower the second pole and the Rz pole, and so the margin. The simulated margin differs from the hand one by [corner_list $margin 1 " deg"]."
     set limits [lmap budget $budgets {
         if {[dict get $budget slew fall] < [dict get $budget slew rise]} {
             string cat "I7 / (CL + Cc)"
@@ -1560,10 +1683,39 @@ proc sizing::comparison_notes {budgets ratios differences} {
     set power [lmap corner $corners {expr {100 * ([dict get $ratios power $corner] - 1)}}]
     set sink [lmap corner $corners {expr {100 * ([dict get $ratios i7 $corner] - 1)}}]
     set tail [lmap corner $corners {expr {100 * ([dict get $ratios tail $corner] - 1)}}]
-    lappend notes "- The hand power counts each branch at its ratio to IBIAS, with no error from unequal drain voltages or from the W/L copy of the long legs MB2, MLNB and MFB. The simulated power differs from it by [corner_list $power 1 %]. In the op bench I7 differs from its hand value by [corner_list $sink 1 %] and the tail by [corner_list $tail 1 %]."
-    set shift [lmap corner $corners {dict get $differences shift $corner}]
-    lappend notes "- The hand level shift is Vsg of MLP less Vgs of MLN from the tables, which leave out MLN's body effect. That effect raises MLN's Vgs, and the op bench's g6 less o1 differs from the hand figure by [corner_list $shift 3 " V"]."
+    set legs [unequal_lengths $design]
+    set copies [expr {$legs eq "" ? "" : " or from the W/L copy of [expr {[llength $legs] == 1 ? "the long leg" : "the long legs"}] [series $legs]"}]
+    lappend notes "- The hand power counts each branch at its ratio to IBIAS, with no error from unequal drain voltages$copies. The simulated power differs from it by [corner_list $power 1 %]. In the op bench I7 differs from its hand value by [corner_list $sink 1 %] and the tail by [corner_list $tail 1 %]."
+    set fold [lmap corner $corners {dict get $ratios fold $corner}]
+    set half [lmap corner $corners {dict get $ratios tail $corner}]
+    set branch [lmap corner $corners {dict get $ratios mirror $corner}]
+    lappend notes "- The folded branch carries the fold source's current less half the tail, so it takes the difference of two errors. Over their hand values the op bench's fold source is [corner_list $fold 2 ""], its tail [corner_list $half 2 ""], and its folded branch [corner_list $branch 2 ""]."
+    set leg [lmap budget $budgets corner $corners {
+        expr {[op_value $nominal $results $corner vcp_leg_ua] * 1e-6 / [dict get $budget current MB2]}
+    }]
+    set cause [expr {"MB2" in [unequal_lengths $design] ? ", as MB2 copies M8 by W/L at a length of its own" : ""}]
+    lappend notes "- The fold sources' Vsd is Vsg of MPC less Vsg of M4C. The op bench's vcp leg over its hand current is [corner_list $leg 2 ""]$cause. A larger current in MPC raises its Vsg, and a smaller folded branch lowers Vsg of M4C, so either widens the fold sources' Vsd."
+    set source [lmap corner $corners {expr {100 * ([dict get $ratios reference $corner] - 1)}}]
+    set follower [lmap corner $corners {expr {100 * ([dict get $ratios follower $corner] - 1)}}]
+    set copy [lmap corner $corners {
+        expr {[op_value $nominal $results $corner i7_ua] / ([op_value $nominal $results $corner reference_ua] - [op_value $nominal $results $corner loop_follower_ua])}
+    }]
+    lappend notes "- M7R carries MP7's current less MF's, and M7 copies it [figure [ratio $design M7 M7R]] times by W. In the op bench MP7 differs from its hand value by [corner_list $source 1 %] and MF by [corner_list $follower 1 %]. The op bench's I7 over MP7's current less MF's is [corner_list $copy 2 ""]."
+    set tail_node [lmap corner $corners {dict get $differences tail_node $corner}]
+    set zt [lmap corner $corners {dict get $differences zt $corner}]
+    set out [lmap corner $corners {
+        expr {[op_value $nominal $results $corner reference_drain_v] - [op_value $nominal $results $corner out_v]}
+    }]
+    lappend notes "- The hand tail node and zt come from tables that leave out the body effect of M1 and MF. The op bench's tail node differs from the hand figure by [corner_list $tail_node 3 " V"] and its zt by [corner_list $zt 3 " V"]. In the op bench zt less OUT, the drain of M7, is [corner_list $out 3 " V"]."
     return $notes
+}
+
+proc sizing::op_value {nominal results corner name} {
+    set value [comparison_sim_value $nominal $results $corner op $name]
+    if {$value eq ""} {
+        error "sizing: the op bench at $corner has no $name"
+    }
+    return $value
 }
 
 proc sizing::comparison_hand {budget key} {
@@ -1584,8 +1736,10 @@ proc sizing::comparison_hand {budget key} {
         fold {return [expr {[dict get $budget current M4] * 1e6}]}
         mirror {return [expr {[dict get $budget current M10] * 1e6}]}
         reference {return [expr {[dict get $budget current MP7] * 1e6}]}
+        follower {return [expr {[dict get $budget current MF] * 1e6}]}
         o1 {return [dict get $budget o1]}
-        shift {return [dict get $budget shift]}
+        tail_node {return [dict get $budget tail_node]}
+        zt {return [dict get $budget zt]}
         vsd {return [dict get $budget fold_vsd]}
     }
     error "sizing: no hand figure $key"
@@ -1615,20 +1769,23 @@ proc sizing::comparison_sim {nominal results corner bench name unit} {
 }
 
 # DOCUMENTS
-proc sizing::design_text {} {
-    return [join {
-        "The op-amp is a two-stage Miller amplifier for 1.2 V and 1 pF. A folded-cascode first stage, the NMOS pair M1/M2 with its tail M5, the PMOS fold sources M3/M4 with their cascodes M3C/M4C and the NMOS low-voltage cascode mirror M9/M10 with M9C/M10C, drives o1. A level shift, the NMOS follower MLN and then the PMOS follower MLP, takes o1 up to g6, the gate of the PMOS common source M6. M7 sinks the output current. Its reference M7R sits at node zt in a loop that the follower MF closes. Cc in series with the resistor Rz runs from o1 to OUT."
-        ""
-        "IBIAS flows through the stacked diode MNC8 into M8, whose gate nb biases the tail, the vbp leg and the three long legs MB2, MLNB and MFB. The IBIAS node also biases the NMOS cascodes. The PMOS diode MPB makes vbp for the fold sources, the level shift and M7's reference, and MPC makes vcp for the PMOS cascodes."
-        ""
-        "The sizes live in xschem/opamp_devices.tcl, which the schematic generator and this script both read. This note holds the devices, a hand budget per corner, the simulated figures of the schematic graded against the specification, and a comparison of the two."
-    } \n]
+proc sizing::design_text {design} {
+    set units [llength [dict get $design cc]]
+    set cc [expr {$units == 1 ? "Cc, one cap_cmim," : "Cc, [count_word $units] cap_cmim units in parallel,"}]
+    return [join [list \
+        "The op-amp is a two-stage Miller amplifier for 1.2 V and 1 pF. A folded-cascode first stage, the NMOS pair M1/M2 with its tail M5, the PMOS fold sources M3/M4 with their cascodes M3C/M4C and the NMOS low-voltage cascode mirror M9/M10 with M9C/M10C, drives o1, the gate of the PMOS common source M6. M7 sinks the output current. $cc runs in series with the resistor Rz from o1 to OUT." \
+        "" \
+        "M7 copies its reference M7R, whose drain zt the PMOS follower MF holds one Vsg above the pair's tail, near the level of OUT. MP7 feeds zt, MF passes part of that current on to vn7, the gate of M7R and M7, where MFB sinks it, and M7R carries the rest." \
+        "" \
+        "IBIAS flows through the stacked diode MNC8 into M8, whose gate nb biases the tail, the vbp leg, the vcp leg's sink MB2 and MFB. The IBIAS node also biases the NMOS cascodes. The PMOS diode MPB makes vbp for the fold sources and MP7, and MPC makes vcp for the PMOS cascodes." \
+        "" \
+        "The sizes live in xschem/opamp_devices.tcl, which the schematic generator and this script both read. This note holds the devices, a hand budget per corner, the simulated figures of the schematic graded against the specification, and a comparison of the two."] \n]
 }
 
 proc sizing::sizing_document {design limits kit budgets benches results folder} {
     variable generated
     set lines [list "$generated Run `tclsh study/sizing/sizing.tcl` from the top of the repository to make it again." ""]
-    lappend lines "# First-cut sizing of the op-amp" "" [design_text] ""
+    lappend lines "# First-cut sizing of the op-amp" "" [design_text $design] ""
     lappend lines "## Devices" "" [device_section $design $budgets $kit $benches] ""
     lappend lines "## Hand budget" "" [budget_section $design $budgets $benches] ""
     lappend lines "## Simulated figures" "" [result_section $limits $results] ""
@@ -1638,8 +1795,17 @@ proc sizing::sizing_document {design limits kit budgets benches results folder} 
     lappend lines "## Mismatch in the ac and step benches" "" \
         "The bias mirrors' mismatch moves every branch, so the ac and step benches also ran over 30 mismatch samples at the slow and fast corners. Each range is the least and greatest of the 30 samples, and the sigma is theirs." "" \
         [mismatch_section $limits $folder] ""
-    lappend lines "## Hand budget against simulation" "" [comparison_section $limits $budgets $folder $results] ""
+    lappend lines "## Hand budget against simulation" "" [comparison_section $design $limits $budgets $folder $results] ""
     return [join $lines \n]
+}
+
+# The reader of the allowance runs is study/parasitics/report.tcl, which sources this file. It is
+# loaded only when a template asks for it, and never twice.
+proc sizing::allowance_reader {} {
+    variable root
+    if {[namespace which ::parasitics::attempt_section] eq ""} {
+        uplevel #0 [list source [file join $root study parasitics report.tcl]]
+    }
 }
 
 proc sizing::attempts_document {template limits} {
@@ -1656,6 +1822,9 @@ proc sizing::attempts_document {template limits} {
             }
             lappend lines [figures_table $limits $results] "" \
                 "The figures are in study/sizing/results/$name, from `signoff sim [lindex $configs 0] BENCH --schematic --corner CORNER` for each bench and corner."
+        } elseif {[regexp {^@allowance (\w+)@$} $line -> name]} {
+            allowance_reader
+            lappend lines {*}[parasitics::attempt_section $limits $name]
         } elseif {[string first @ $line] >= 0} {
             error "sizing: line $count of $template holds a placeholder that is not understood: $line"
         } else {

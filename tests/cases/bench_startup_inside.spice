@@ -13,6 +13,5 @@ evcp vcp vss vdd vss 0.4
 vzt zt vss dc 0.6 pwl(0 0 10u 0.6 30u 0.60099)
 evn7 vn7 vss vdd vss 0.25
 eo1 o1 vss vdd vss 0.55
-eg6 g6 vss vdd vss 0.65
 eout out vss inp vss 1
 .ends opamp

@@ -1,9 +1,9 @@
-* Op-amp whose node g6 is still 1.01 mV below its operating point at the end of the startup bench's run.
+* Op-amp whose node o1 is still 1.01 mV below its operating point at the end of the startup bench's run.
 * At the operating point the sources take their DC values. In the transient they follow their PWL from zero,
 * and the bias nodes that hang from VDD reach their operating point when VDD ends its ramp at 10 us.
-* g6 holds vdd - 0.4 V at the operating point and ends 1.01 mV lower at 30 us, and vbp ends 0.5 mV below its
+* o1 holds vdd - 0.4 V at the operating point and ends 1.01 mV lower at 30 us, and vbp ends 0.5 mV below its
 * operating point of vdd - 0.4 V. OUT follows INP, and IBIAS is held at 0.3 V.
-* By hand error_g6_mv = 1.01, error_vbp_mv = 0.5, every other node 0, and startup_error_mv = 1.01.
+* By hand error_o1_mv = 1.01, error_vbp_mv = 0.5, every other node 0, and startup_error_mv = 1.01.
 .subckt opamp vdd vss inp inn out ibias
 vreference ibias vss 0.3
 rquiescent vdd vss 20k
@@ -12,7 +12,6 @@ vvbp vbp vdd dc -0.4 pwl(0 0 10u -0.4 30u -0.4005)
 evcp vcp vss vdd vss 0.4
 ezt zt vss vdd vss 0.5
 evn7 vn7 vss vdd vss 0.25
-eo1 o1 vss vdd vss 0.55
-vg6 g6 vdd dc -0.4 pwl(0 0 10u -0.4 30u -0.40101)
+vo1 o1 vdd dc -0.4 pwl(0 0 10u -0.4 30u -0.40101)
 eout out vss inp vss 1
 .ends opamp

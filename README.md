@@ -43,7 +43,7 @@ The EDA tools come with the machine's image and are newer than Debian's packages
 | `cells` | one Magic script for each cell, which writes `build/mag` and `build/gds` |
 | `xschem` | one schematic for each cell, netlisted into `build/netlist`, and the op-amp's schematic generator |
 | `benches` | the ngspice benches that signoff runs on the op-amp |
-| `study` | the gm/Id tables, the sizing study and its runs, and the review decks |
+| `study` | the gm/Id tables, the sizing study and its runs, the crossings, the wiring allowance and the review decks |
 | `signoff` | the sign-off configuration, the locked limits and the pending list |
 | `tests` | tcltest cases, run by `make test` |
 | `rules` | our own LU.b and wide-line spacing checks, which `make rules` runs on every built layout (doc/rules.md) |
@@ -69,4 +69,4 @@ Notes on the mirror arrangement and the cells are in `doc/primitives.md`.
 
 ## The op-amp
 
-The op-amp is drawn in `xschem/opamp.sch` and sized from gm/Id tables. `doc/opamp.md` describes the circuit, `doc/sizing.md` holds its sizes, budget and simulated figures at the three corners, `doc/sizing_attempts.md` the attempts that led to it, and `doc/crossings.md` the seven conditions of the crossings run, with start-up, branch tracking and mismatch yields. While designing we run a bench on the schematic with `signoff sim signoff/opamp.toml BENCH --schematic --corner CORNER`, `study/sizing/run.sh` runs all of them at the three corners and keeps their output, and `study/crossings/run.sh` does the same at the seven conditions. Neither runs in CI.
+The op-amp is drawn in `xschem/opamp.sch` and sized from gm/Id tables. `doc/opamp.md` describes the circuit, `doc/sizing.md` holds its sizes, budget and simulated figures at the three corners, `doc/sizing_attempts.md` the attempts that led to it, `doc/crossings.md` the seven conditions of the crossings run, with start-up, branch tracking and mismatch yields, and `doc/parasitics.md` the design with the wiring allowance that its layout must keep to. While designing we run a bench on the schematic with `signoff sim signoff/opamp.toml BENCH --schematic --corner CORNER`, `study/sizing/run.sh` runs all of them at the three corners and keeps their output, and `study/crossings/run.sh` does the same at the seven conditions. `tclsh study/parasitics/allowance.tcl study/parasitics/allowance.txt BENCH CONDITION` runs one bench with the allowance in a copy of the netlist, and `study/parasitics/run.sh` runs the whole set. None of them runs in CI.

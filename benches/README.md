@@ -8,8 +8,8 @@ The four benches `ac`, `step`, `dcsweep` and `offset` measure the op-amp for sig
 | `step.sp` | Unity-gain follower. INP steps from vdd − 0.5 V to vdd − 0.2 V at 20 ns and back at 1020 ns, with 1 ns edges. The run ends at 2040 ns with a time step of at most 0.2 ns. | `slew_rise_vus` and `slew_fall_vus` from 20% to 80% of each edge of OUT, and `settle_ns` from the rising input edge until OUT stays within 1 mV of its value at the end of the high level. |
 | `dcsweep.sp` | INP at vcm. An ideal servo drives INN so as to hold OUT at a set point, which sweeps in 5 mV steps from 10 mV above VSS to 10 mV below VDD. | `swing_vpp`, the width of the contiguous range of OUT around the gain peak where dVout/dVid is within 6 dB of that peak. |
 | `offset.sp` | Follower at its operating point with INP at vcm. Signoff runs it once for each mismatch sample. | `vos_mv`, v(OUT) − v(INP) in mV, and `in_window`, 1 when abs(vos_mv) ≤ 5 and 0 otherwise. |
-| `op.sp` | Follower at its operating point with INP at vcm. No row judges it, and it runs only on a netlist whose device names are the schematic's. | Branch currents `i7_ua`, `tail_ua`, `fold_ua`, `mirror_ua`, `reference_ua`, `vbp_leg_ua`, `vcp_leg_ua`, `nmos_follower_ua`, `pmos_follower_ua` and `loop_follower_ua`, the reference `ibias_ua`, and the inner nodes `o1_v`, `g6_v`, `shift_v` (g6 less o1), `fold_v`, `reference_drain_v` and `out_v`, for the design notes. |
-| `startup.sp` | Follower with INP at vcm. VDD, IBIAS and INP ramp from zero over 10 µs with every node starting at zero, and the run ends at 30 µs. The same deck then finds the DC operating point. | `startup_error_mv`, the largest difference between a bias node at 30 µs and its operating point, judged by our own row `startup` at 1 mV, and each node's difference under `error_NODE_mv` for nb, ibias, vbp, vcp, zt, vn7, o1, g6 and out. |
+| `op.sp` | Follower at its operating point with INP at vcm. No row judges it, and it runs only on a netlist whose device names are the schematic's. | Branch currents `i7_ua` (M7), `tail_ua` (M5), `fold_ua` (M4), `mirror_ua` (M10), `reference_ua` (MP7), `vbp_leg_ua` (MB1), `vcp_leg_ua` (MB2) and `loop_follower_ua` (MF), the reference `ibias_ua` (M8), and the inner nodes `o1_v`, `tail_v`, `fold_v` (fb), `reference_drain_v` (zt) and `out_v`, for the design notes. |
+| `startup.sp` | Follower with INP at vcm. VDD, IBIAS and INP ramp from zero over 10 µs with every node starting at zero, and the run ends at 30 µs. The same deck then finds the DC operating point. | `startup_error_mv`, the largest difference between a bias node at 30 µs and its operating point, judged by our own row `startup` at 1 mV, and each node's difference under `error_NODE_mv` for nb, ibias, vbp, vcp, zt, vn7, o1 and out. |
 
 Every bench has the same supply and load.
 

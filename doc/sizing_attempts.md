@@ -99,9 +99,9 @@ The figures are in study/sizing/results/attempt4, from `signoff sim study/sizing
 - The offset sigma fell to 2.1 to 2.5 mV, and the yield met its stretch limit at typical and fast but not at slow.
 - The falling slew at slow missed its limit and the fast power rose to 97 uW. We kept the smaller pair in attempt 3.
 
-## Attempt 5, the chosen design
+## Attempt 5, the design before the review before layout
 
-Attempt 5 is the schematic, from xschem/opamp_devices.tcl. We reached it from attempt 3 by a scratch search over seventeen sizes at all seven conditions of the crossings run, which we did not keep. It made these changes.
+Attempt 5 (study/sizing/attempt5.spice) was the schematic until the review before the op-amp layout. We reached it from attempt 3 by a scratch search over seventeen sizes at all seven conditions of the crossings run, which we did not keep. It made these changes.
 
 - M8 and MNC8 doubled to four fingers and M5 to eight, while MB1 stays at two, so that the vbp leg carries half of IBIAS. MPB is halved to keep vbp where it was. The fast power fell by about 3 uW in the search.
 - M7 and M7R at L = 1 um, 140/1 and 20/1. Their gate capacitance slows the M7 reference loop, which gave back most of the phase margin at slow-cold.
@@ -123,7 +123,175 @@ Attempt 5 is the schematic, from xschem/opamp_devices.tcl. We reached it from at
 | offset_sigma (stretch) | no limit | 2.978 mV | 3.105 mV | 2.723 mV | none | none | recorded |
 | settling (stretch) | at most 37 ns | 52.94 ns | 61.18 ns | 50.06 ns | slow | -65.3% | fail |
 
+The figures are in study/sizing/results/attempt5, from `signoff sim study/sizing/attempt5.toml BENCH --schematic --corner CORNER` for each bench and corner.
+
+- Every binding row passed at the three corners with at least 5.5% headroom, and at all seven conditions of the crossings run as commit fe706a6 has it.
+- With the layout's wiring allowance the phase margin fell to 33.6 deg at fast and 29.0 deg at slow-cold (doc/parasitics.md, the reproduction of the review's table). Those runs are the reproduction table of doc/parasitics.md and are not repeated here.
+
+## Closing the design with the wiring allowance
+
+From attempt 6 on, each attempt ran with the layout's wiring allowance, study/parasitics/allowance.txt, through study/parasitics/run.sh at all seven conditions, and once over 50 mismatch samples at fast. Each table holds the binding rows and settling at the seven conditions, graded as in doc/crossings.md, and the least phase margin and greatest power of the mismatch run. Between two recorded attempts we ran two to five variants at a time in scratch runs of the same benches, which we did not keep. Attempts 6 to 10 have no dummies in their netlists.
+
+## Attempt 6, no followers
+
+Attempt 6 (study/sizing/attempt6.spice) follows the no-follower probe of the review as the architecture note describes it. o1 drives M6, 22/0.13 in four fingers, and carries g6's share of the allowance. The fold sources M3/M4 are 48/0.5, their cascodes 16/0.3, Rz an rppd of 24 um and M7 and M7R 98/0.7 and 14/0.7. Cc is four units of 8.5 um, and MF and MPC have two fingers.
+
+| Row | Bench | Limit | typical | slow | fast | slow_cold | fast_hot_low | slow_fast_passives | fast_slow_passives |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| dc_gain (binding) | ac | at least 55 dB | 69.02 pass | 64.39 pass | 71.75 pass | 69.68 met | 59.45 met | 64.39 met | 71.75 met |
+| unity_gain_frequency (binding) | ac | at least 15 MHz | 30.47 pass | 16.51 pass | 52.22 pass | 35.12 met | 22.73 met | 18.42 met | 60.05 met |
+| phase_margin (binding) | ac | at least 55 deg | 83.91 pass | 89.31 pass | 69.33 pass | 79.9 met | 79.34 met | 77.82 met | 70.02 met |
+| slew_rise (binding) | step | at least 10 V/us | 14.21 pass | 11.18 pass | 17.33 pass | 12.1 met | 16.89 met | 13.61 met | 14.43 met |
+| slew_fall (binding) | step | at least 10 V/us | 12.94 pass | 10.12 marginal | 15.23 pass | 10.31 met | 13.89 met | 11.8 met | 12.62 met |
+| power (binding) | ac | at most 100 uW | 70.96 pass | 57.27 pass | 89.1 pass | 49.7 met | 76.59 met | 57.27 met | 89.1 met |
+| output_swing (binding) | dcsweep | at least 0.8 V | 0.9906 pass | 0.8392 marginal | 1.129 pass | 0.9167 met | 0.8024 met | 0.8392 met | 1.129 met |
+| settling (stretch) | step | at most 37 ns | 58.43 fail | 77.07 fail | 42.28 fail | 59.47 missed | 54.27 missed | 55.37 missed | 58.93 missed |
+
+| Condition | Samples | Least PM | Greatest PM | PM sigma | Least power | Greatest power | Power sigma | Limits crossed |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| fast | 50 | 58.91 deg | 76.35 deg | 3.49 deg | 81.6 uW | 98.89 uW | 3.43 uW | none |
+
+The figures are in study/parasitics/results/attempt6, from `tclsh study/parasitics/allowance.tcl study/parasitics/allowance.txt BENCH CONDITION --netlist study/sizing/attempt6.spice --name attempt6_BENCH_CONDITION` for each bench and condition, and the spread from `tclsh study/parasitics/allowance.tcl study/parasitics/allowance.txt ac fast --netlist study/sizing/attempt6.spice --name attempt6_mismatch_fast --samples 50 -j 1`. A row passes at a sign-off corner with 5% headroom and must meet its limit at a crossing.
+
+- The phase margin at fast came back to 69.3 deg with the allowance, against 33.6 deg for attempt 5.
+- The falling slew at slow (10.12 V/us) and the swing at slow (0.839 V) were marginal, and the swing at fast-hot-low met its limit by 2 mV.
+
+## Attempt 7, M7R's drain held by the tail
+
+Attempt 7 (study/sizing/attempt7.spice) is attempt 6 with MF a PMOS whose gate is on the pair's tail and whose source is on zt, so that M7R's drain sits one Vsg above the tail, close to OUT (finding 21). MF's current goes to vn7 and MFB, now 4/2 from M8, sinks it. MP7 grows to 24/0.5 to make up for the current that MF takes out of zt.
+
+| Row | Bench | Limit | typical | slow | fast | slow_cold | fast_hot_low | slow_fast_passives | fast_slow_passives |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| dc_gain (binding) | ac | at least 55 dB | 69.05 pass | 64.4 pass | 71.83 pass | 69.44 met | 59.24 met | 64.4 met | 71.83 met |
+| unity_gain_frequency (binding) | ac | at least 15 MHz | 26.95 pass | 15.53 marginal | 43.56 pass | 32.4 met | 21.25 met | 17.25 met | 52.07 met |
+| phase_margin (binding) | ac | at least 55 deg | 84.91 pass | 87.73 pass | 76.82 pass | 90.05 met | 78.49 met | 76.79 met | 81.6 met |
+| slew_rise (binding) | step | at least 10 V/us | 13.9 pass | 11.07 pass | 16.92 pass | 12.03 met | 17.11 met | 13.46 met | 14.15 met |
+| slew_fall (binding) | step | at least 10 V/us | 12.85 pass | 10.14 marginal | 15.39 pass | 11.01 met | 13.52 met | 11.38 met | 13.77 met |
+| power (binding) | ac | at most 100 uW | 68.47 pass | 55.89 pass | 82.9 pass | 53.6 met | 70.61 met | 55.89 met | 82.9 met |
+| output_swing (binding) | dcsweep | at least 0.8 V | 0.9928 pass | 0.8405 pass | 1.133 pass | 0.913 met | 0.7961 missed | 0.8405 met | 1.133 met |
+| settling (stretch) | step | at most 37 ns | 58.21 fail | 72.82 fail | 51.06 fail | 59.96 missed | 54.5 missed | 59.89 missed | 60.35 missed |
+
+| Condition | Samples | Least PM | Greatest PM | PM sigma | Least power | Greatest power | Power sigma | Limits crossed |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| fast | 50 | 68.18 deg | 82.93 deg | 2.88 deg | 76.18 uW | 93.44 uW | 3.47 uW | none |
+
+The figures are in study/parasitics/results/attempt7, from `tclsh study/parasitics/allowance.tcl study/parasitics/allowance.txt BENCH CONDITION --netlist study/sizing/attempt7.spice --name attempt7_BENCH_CONDITION` for each bench and condition, and the spread from `tclsh study/parasitics/allowance.tcl study/parasitics/allowance.txt ac fast --netlist study/sizing/attempt7.spice --name attempt7_mismatch_fast --samples 50 -j 1`. A row passes at a sign-off corner with 5% headroom and must meet its limit at a crossing.
+
+- zt came within 0.11 V of OUT at the seven conditions, and the fast power fell from 89.1 to 82.9 uW.
+- The unity-gain frequency at slow fell to 15.53 MHz, marginal, and the swing at fast-hot-low missed its limit (0.796 V).
+- M4 sat at 0.08 V at slow, in triode. An op run at slow on a scratch variant with M7 at L = 1 um gave M4 a gds of 32 uS against 55 uS of gm in M4C, so about a third of the pair's signal current went into M4. We take that to be the cost in unity-gain frequency and slew here and in attempt 6.
+
+## Attempt 8, M4 out of triode
+
+Attempt 8 (study/sizing/attempt8.spice) is attempt 7 with the vcp diode MPC at 2/2 instead of 4/1.5, so that vcp sits lower and M4 keeps more voltage, and M7 and M7R at L = 1 um in 16 and 2 fingers of 10 um.
+
+| Row | Bench | Limit | typical | slow | fast | slow_cold | fast_hot_low | slow_fast_passives | fast_slow_passives |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| dc_gain (binding) | ac | at least 55 dB | 75.65 pass | 67.05 pass | 78.77 pass | 76.27 met | 60.27 met | 67.05 met | 78.77 met |
+| unity_gain_frequency (binding) | ac | at least 15 MHz | 41.17 pass | 22.17 pass | 68.11 pass | 51.8 met | 30.73 met | 23.27 met | 89.37 met |
+| phase_margin (binding) | ac | at least 55 deg | 82.93 pass | 88.3 pass | 69.49 pass | 83.22 met | 76.21 met | 76.63 met | 57.34 met |
+| slew_rise (binding) | step | at least 10 V/us | 20.37 pass | 15.7 pass | 26.07 pass | 16.84 met | 24.06 met | 18.72 met | 22.83 met |
+| slew_fall (binding) | step | at least 10 V/us | 14.92 pass | 12.35 pass | 17.84 pass | 12.37 met | 16.8 met | 13.09 met | 17.4 met |
+| power (binding) | ac | at most 100 uW | 75.57 pass | 61.91 pass | 91.28 pass | 59.24 met | 79.13 met | 61.91 met | 91.28 met |
+| output_swing (binding) | dcsweep | at least 0.8 V | 0.9876 pass | 0.8351 marginal | 1.128 pass | 0.9064 met | 0.7954 missed | 0.8351 met | 1.128 met |
+| settling (stretch) | step | at most 37 ns | 27.72 pass | 46.46 fail | 29.54 pass | 43.92 missed | 37.77 missed | 47.27 missed | 47.41 missed |
+
+| Condition | Samples | Least PM | Greatest PM | PM sigma | Least power | Greatest power | Power sigma | Limits crossed |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| fast | 50 | 63.31 deg | 73.71 deg | 2.18 deg | 84.03 uW | 103.6 uW | 3.9 uW | power at most 100 uW |
+
+The figures are in study/parasitics/results/attempt8, from `tclsh study/parasitics/allowance.tcl study/parasitics/allowance.txt BENCH CONDITION --netlist study/sizing/attempt8.spice --name attempt8_BENCH_CONDITION` for each bench and condition, and the spread from `tclsh study/parasitics/allowance.tcl study/parasitics/allowance.txt ac fast --netlist study/sizing/attempt8.spice --name attempt8_mismatch_fast --samples 50 -j 1`. A row passes at a sign-off corner with 5% headroom and must meet its limit at a crossing.
+
+- The unity-gain frequency at slow rose to 22.2 MHz and the falling slew there to 12.35 V/us.
+- The swing missed its limit at fast-hot-low (0.795 V), and at the low edge of that sweep M4C's Vsd fell to 0.13 V as o1 rose with OUT falling. We put that rise down to the drain-induced barrier lowering of M6 at L = 0.13 um.
+- The greatest power over the mismatch samples at fast was 103.6 uW.
+
+## Attempt 9, the swing at both ends
+
+Attempt 9 (study/sizing/attempt9.spice) is attempt 8 with M7 and M7R back at L = 0.7 um, MPC at 4/2, the NMOS cascodes at L = 0.3 um, the PMOS cascodes at 24/0.3 and M6 at 26 um.
+
+| Row | Bench | Limit | typical | slow | fast | slow_cold | fast_hot_low | slow_fast_passives | fast_slow_passives |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| dc_gain (binding) | ac | at least 55 dB | 72.97 pass | 64.55 pass | 76.19 pass | 73.49 met | 59 met | 64.55 met | 76.19 met |
+| unity_gain_frequency (binding) | ac | at least 15 MHz | 34.9 pass | 19.7 pass | 56.65 pass | 43.1 met | 27.15 met | 20.99 met | 72.64 met |
+| phase_margin (binding) | ac | at least 55 deg | 83.13 pass | 86.96 pass | 72.51 pass | 85.98 met | 75.53 met | 75.5 met | 68.25 met |
+| slew_rise (binding) | step | at least 10 V/us | 18.43 pass | 14.34 pass | 23.1 pass | 15.2 met | 21.82 met | 17 met | 20.17 met |
+| slew_fall (binding) | step | at least 10 V/us | 14.51 pass | 11.73 pass | 17.59 pass | 12.11 met | 16.04 met | 12.59 met | 16.94 met |
+| power (binding) | ac | at most 100 uW | 74.56 pass | 61.05 pass | 90.14 pass | 58.32 met | 78.56 met | 61.05 met | 90.14 met |
+| output_swing (binding) | dcsweep | at least 0.8 V | 0.9943 pass | 0.8436 pass | 1.134 pass | 0.9137 met | 0.8005 met | 0.8439 met | 1.134 met |
+| settling (stretch) | step | at most 37 ns | 51.47 fail | 60.02 fail | 45.52 fail | 55.44 missed | 53.16 missed | 43.86 missed | 51.7 missed |
+
+| Condition | Samples | Least PM | Greatest PM | PM sigma | Least power | Greatest power | Power sigma | Limits crossed |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| fast | 50 | 65.17 deg | 77.83 deg | 2.45 deg | 82.72 uW | 102.2 uW | 3.89 uW | power at most 100 uW |
+
+The figures are in study/parasitics/results/attempt9, from `tclsh study/parasitics/allowance.tcl study/parasitics/allowance.txt BENCH CONDITION --netlist study/sizing/attempt9.spice --name attempt9_BENCH_CONDITION` for each bench and condition, and the spread from `tclsh study/parasitics/allowance.tcl study/parasitics/allowance.txt ac fast --netlist study/sizing/attempt9.spice --name attempt9_mismatch_fast --samples 50 -j 1`. A row passes at a sign-off corner with 5% headroom and must meet its limit at a crossing.
+
+- The swing met its working target at slow (0.8436 V) and its limit at fast-hot-low (0.8005 V). A shorter M7 moves the upper edge at slow out, since M6's Vsd can fall further before gds6 + gds7 doubles, and the shorter NMOS cascodes let M4C go further into triode before the first stage loses 6 dB.
+- The greatest power over the mismatch samples at fast was 102.2 uW, with a sigma of 3.89 uW. An op run over 50 samples, on a scratch variant with the vbp mirror at L = 1 um, gave a sigma of 5.6 % in I(M7), 3.3 % in the vbp leg and 3.7 % in MP7's current, so the chain from M8 through MPB to MP7 and M7R carries most of it.
+
+## Attempt 10, power under mismatch
+
+Attempt 10 (study/sizing/attempt10.spice) is attempt 9 with MPB, M3, M4 and MP7 at L = 1 um, M7R at 21 um for a ratio of 7.6, half the vcp leg with MPC at 2/2, and M6 at 20 um.
+
+| Row | Bench | Limit | typical | slow | fast | slow_cold | fast_hot_low | slow_fast_passives | fast_slow_passives |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| dc_gain (binding) | ac | at least 55 dB | 69.9 pass | 63.53 pass | 72.06 pass | 69.3 met | 58.75 met | 63.53 met | 72.06 met |
+| unity_gain_frequency (binding) | ac | at least 15 MHz | 28.1 pass | 17.09 pass | 42.4 pass | 31.55 met | 23.66 met | 18.63 met | 49.86 met |
+| phase_margin (binding) | ac | at least 55 deg | 81.96 pass | 84.89 pass | 74.54 pass | 88.39 met | 74.2 met | 73.68 met | 80.37 met |
+| slew_rise (binding) | step | at least 10 V/us | 16.89 pass | 13.19 pass | 21.04 pass | 13.67 met | 19.79 met | 15.72 met | 18.13 met |
+| slew_fall (binding) | step | at least 10 V/us | 13.16 pass | 10.78 pass | 15.71 pass | 10.99 met | 14.68 met | 11.63 met | 14.93 met |
+| power (binding) | ac | at most 100 uW | 70.28 pass | 57.64 pass | 84.71 pass | 54.75 met | 74.19 met | 57.64 met | 84.71 met |
+| output_swing (binding) | dcsweep | at least 0.8 V | 0.9909 pass | 0.8406 pass | 1.131 pass | 0.9102 met | 0.8041 met | 0.8406 met | 1.131 met |
+| settling (stretch) | step | at most 37 ns | 32.53 pass | 53.74 fail | 42.19 fail | 54.65 missed | 40.19 missed | 48.77 missed | 53.19 missed |
+
+| Condition | Samples | Least PM | Greatest PM | PM sigma | Least power | Greatest power | Power sigma | Limits crossed |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| fast | 50 | 68.25 deg | 79.47 deg | 2.18 deg | 78.29 uW | 94.24 uW | 3.17 uW | none |
+
+The figures are in study/parasitics/results/attempt10, from `tclsh study/parasitics/allowance.tcl study/parasitics/allowance.txt BENCH CONDITION --netlist study/sizing/attempt10.spice --name attempt10_BENCH_CONDITION` for each bench and condition, and the spread from `tclsh study/parasitics/allowance.tcl study/parasitics/allowance.txt ac fast --netlist study/sizing/attempt10.spice --name attempt10_mismatch_fast --samples 50 -j 1`. A row passes at a sign-off corner with 5% headroom and must meet its limit at a crossing.
+
+- The fast power fell to 84.7 uW and its greatest sample to 94.2 uW, and every binding row met its target at the sign-off corners and its limit at the crossings.
+- M7R's fingers of 10.5 um cannot share a row with M7's of 10 um, so the device list could not be drawn as one mirror row.
+
+## Attempt 11, the chosen design
+
+Attempt 11 is the schematic, from xschem/opamp_devices.tcl. It is attempt 10 with M7 at 140/0.7 in 28 fingers of 5 um and M7R at 20/0.7 in 4, a ratio of 7 in one row with two runs of fourteen about M7R, and MFB at 3/2 in two fingers so that MF takes less of MP7's current. Its netlist carries the twelve dummies of the row plan in doc/opamp.md.
+
+| Row | Bench | Limit | typical | slow | fast | slow_cold | fast_hot_low | slow_fast_passives | fast_slow_passives |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| dc_gain (binding) | ac | at least 55 dB | 69.78 pass | 63.38 pass | 71.97 pass | 69.17 met | 58.61 met | 63.38 met | 71.97 met |
+| unity_gain_frequency (binding) | ac | at least 15 MHz | 28.74 pass | 17.32 pass | 43.65 pass | 32.53 met | 23.78 met | 18.87 met | 51.84 met |
+| phase_margin (binding) | ac | at least 55 deg | 82.28 pass | 85.33 pass | 74.49 pass | 88.66 met | 73.75 met | 74.01 met | 79.47 met |
+| slew_rise (binding) | step | at least 10 V/us | 16.84 pass | 13.22 pass | 20.96 pass | 13.46 met | 19.92 met | 15.79 met | 17.94 met |
+| slew_fall (binding) | step | at least 10 V/us | 13.59 pass | 11.01 pass | 16.28 pass | 11.42 met | 14.67 met | 11.94 met | 15.38 met |
+| power (binding) | ac | at most 100 uW | 70.93 pass | 57.99 pass | 85.58 pass | 55.65 met | 72.96 met | 57.99 met | 85.58 met |
+| output_swing (binding) | dcsweep | at least 0.8 V | 0.9908 pass | 0.8408 pass | 1.131 pass | 0.9098 met | 0.8022 met | 0.8407 met | 1.131 met |
+| settling (stretch) | step | at most 37 ns | 35.91 marginal | 55.33 fail | 45.06 fail | 42.82 missed | 41 missed | 49.91 missed | 54 missed |
+
+| Condition | Samples | Least PM | Greatest PM | PM sigma | Least power | Greatest power | Power sigma | Limits crossed |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| fast | 50 | 67.96 deg | 79.54 deg | 2.22 deg | 79.2 uW | 94.89 uW | 3.14 uW | none |
+
+The figures are in study/parasitics/results/opamp, from `tclsh study/parasitics/allowance.tcl study/parasitics/allowance.txt BENCH CONDITION --name opamp_BENCH_CONDITION` for each bench and condition, and the spread from `tclsh study/parasitics/allowance.tcl study/parasitics/allowance.txt ac fast --name opamp_mismatch_fast --samples 50 -j 1`. A row passes at a sign-off corner with 5% headroom and must meet its limit at a crossing.
+
+These are the same benches on the bare schematic at the three sign-off corners, through study/sizing/run.sh.
+
+| Row | Limit | Typical | Slow | Fast | Worst | Headroom | Grade |
+| --- | --- | --- | --- | --- | --- | --- | --- |
+| dc_gain (binding) | at least 55 dB | 69.78 dB | 63.38 dB | 71.97 dB | slow | 15.2% | pass |
+| unity_gain_frequency (binding) | at least 15 MHz | 29.18 MHz | 17.56 MHz | 44.66 MHz | slow | 17.1% | pass |
+| phase_margin (binding) | at least 55 deg | 89.38 deg | 90.42 deg | 83.51 deg | fast | 51.8% | pass |
+| slew_rise (binding) | at least 10 V/us | 16.59 V/us | 12.93 V/us | 20.9 V/us | slow | 29.3% | pass |
+| slew_fall (binding) | at least 10 V/us | 14.17 V/us | 11.32 V/us | 17.2 V/us | slow | 13.2% | pass |
+| power (binding) | at most 100 uW | 70.93 uW | 57.99 uW | 85.58 uW | fast | 14.4% | pass |
+| output_swing (binding) | at least 0.8 V | 0.9898 V | 0.841 V | 1.129 V | slow | 5.1% | pass |
+| offset_yield (stretch) | at least 0.945 | 0.865 | 0.835 | 0.895 | slow | -11.6% | fail |
+| offset_sigma (stretch) | no limit | 3.203 mV | 3.313 mV | 2.928 mV | none | none | recorded |
+| settling (stretch) | at most 37 ns | 45.36 ns | 60.37 ns | 43.61 ns | slow | -63.2% | fail |
+
 The figures are in study/sizing/results/opamp, from `signoff sim signoff/opamp.toml BENCH --schematic --corner CORNER` for each bench and corner.
 
-- Every binding row passes at the three corners with at least 5.5% headroom, and at all seven conditions of the crossings run (doc/crossings.md).
-- Settling is 53 to 61 ns at typical and slow, a stretch miss as finding 10 expects, and the offset yield misses its stretch limit with a sigma of 2.7 to 3.1 mV.
+- With the allowance every binding row passes at the sign-off corners with at least 5 % headroom and meets its limit at the crossings. The phase margin at fast is 74.5 deg, and over 50 mismatch samples at fast and at slow-cold the least is 67.96 deg and the greatest power 94.89 uW (doc/parasitics.md).
+- On the bare schematic every binding row meets its limit at all seven conditions and start-up holds at all seven (doc/crossings.md). The swing at fast-hot-low meets its limit with 2 mV to spare and stays the row to watch.
+- Settling is a stretch miss at slow as finding 10 expects, and the offset yield misses its stretch limit.

@@ -6,7 +6,7 @@ Every table is for one device of W 10 um in one finger, source and bulk at 0 V. 
 
 ## Tables
 
-The gate tables sweep Vgs from 0 to 1.2 V in 10 mV steps at |Vds| = 0.6 V, at L = 0.13, 0.2, 0.3, 0.5, 1, 1.5, 2 and 4 um. There is one file for each device, corner (mos_tt, mos_ss, mos_ff) and temperature (-40, 27 and 125 C), so 18 in all, named `tables/gmid_<device>_<corner>_<temperature>.csv`.
+The gate tables sweep Vgs from 0 to 1.2 V in 10 mV steps at |Vds| = 0.6 V, at L = 0.13, 0.2, 0.3, 0.5, 0.7, 1, 1.5, 2 and 4 um. There is one file for each device, corner (mos_tt, mos_ss, mos_ff) and temperature (-40, 27 and 125 C), so 18 in all, named `tables/gmid_<device>_<corner>_<temperature>.csv`.
 
 | Column | Unit | Meaning |
 | --- | --- | --- |
@@ -20,7 +20,7 @@ The gate tables sweep Vgs from 0 to 1.2 V in 10 mV steps at |Vds| = 0.6 V, at L 
 | cgg_per_w | F/um | total gate capacitance per width, overlaps included |
 | vth | V | threshold from the model at this bias |
 
-The drain tables hold gds against Vds at 125 C for the output devices. They cover L = 0.13, 0.2, 0.3, 0.5 and 1 um at gm/Id targets of 16 and 20, with |Vds| from 0.02 to 0.6 V in 10 mV steps. There is one file for each device and corner, named `tables/gds_<device>_<corner>_125.csv`. Vgs is taken from the gate table at 125 C, and gm/Id meets its target at 0.6 V within 0.05 %.
+The drain tables hold gds against Vds at 125 C for the output devices. They cover L = 0.13, 0.2, 0.3, 0.5, 0.7 and 1 um at gm/Id targets of 16 and 20, with |Vds| from 0.02 to 0.6 V in 10 mV steps. There is one file for each device and corner, named `tables/gds_<device>_<corner>_125.csv`. Vgs is taken from the gate table at 125 C, and gm/Id meets its target at 0.6 V within 0.05 %.
 
 | Column | Unit | Meaning |
 | --- | --- | --- |
@@ -46,7 +46,7 @@ The script writes no table until every deck has passed its checks. A deck fails 
 
 ## The run that made them
 
-We ran `PDK_ROOT=/opt/pdk tclsh study/gmid/tables.tcl build/gmid` with ngspice-45 and the kit's PSP 103 models through OSDI. It wrote 24 tables, 1.3 MB in all, and a second run gave byte-identical tables. We added L = 1.5 um to the gate tables and L = 1 um to the drain tables when the op-amp's MPC and M7 moved to those lengths.
+We ran `PDK_ROOT=/opt/pdk tclsh study/gmid/tables.tcl build/gmid` with ngspice-45 and the kit's PSP 103 models through OSDI. It wrote 24 tables, 1.5 MB in all, and a second run gave byte-identical tables. We added L = 1.5 um to the gate tables and L = 1 um to the drain tables when the op-amp's MPC and M7 moved to those lengths, and L = 0.7 um to both when M7 and M7R moved to 0.7 um. The rows of the other lengths came out unchanged in that run.
 
 It printed one target that cannot be met:
 

@@ -7,7 +7,7 @@ We size the op-amp from the gm/Id tables in `study/gmid` and check each attempt 
 | File | Holds |
 | --- | --- |
 | `sizing.tcl` | the sizing script, which writes `doc/sizing.md` and `doc/sizing_attempts.md` |
-| `attempts.md.in` | the hand-written text of `doc/sizing_attempts.md`, where a line `@figures NAME@` becomes the table of `results/NAME` |
+| `attempts.md.in` | the hand-written text of `doc/sizing_attempts.md`, where a line `@figures NAME@` becomes the table of `results/NAME` and a line `@allowance NAME@` the table of `study/parasitics/results/NAME`, the attempt with the wiring allowance at the seven conditions |
 | `attempt1.spice` to `attempt4.spice` | the netlists of the attempts that are not the chosen design |
 | `attempt1.toml` to `attempt4.toml` | their signoff configurations |
 | `run.sh` | runs the benches at the three corners, `run.sh CONFIG NAME [mismatch]`, and saves the output in `results/NAME` |
@@ -23,7 +23,7 @@ From the top of the repository:
 PDK_ROOT=/opt/pdk tclsh study/sizing/sizing.tcl ?output folder?
 ```
 
-The output folder defaults to `doc`. The script reads the limits file, the device list, the benches' reference current, load, step and offset window, the gm/Id tables, and from the kit the mismatch parameters, the cap_cmim card, the rhigh and rppd subcircuits and cards, and the corner libraries of both. It runs no simulation and takes under a second.
+The output folder defaults to `doc`. The script reads the limits file, the device list, the benches' reference current, load, step, offset window and the op bench's input level, the gm/Id tables, and from the kit the mismatch parameters, the cap_cmim card, the rhigh and rppd subcircuits and cards, and the corner libraries of both. It runs no simulation and takes under a second.
 
 We regenerate and commit both documents after any change to the device list, the template or the results. `make test` writes them again into `build/test/sizing` and fails when they differ from the committed ones (test `sizing-documents` in `tests/sizing.test`).
 
@@ -31,7 +31,7 @@ The script writes nothing when an input is wrong.
 
 - Every line of a result file must be of a kind it knows: the command, the bench's figures or its error, a row that is met, missed, measured or not measured, and signoff's closing line. A file, a corner or a row that is missing fails, and so does a row at another corner than its file's.
 - A row's limit must be the limits file's, signoff's met or missed must agree with the value, and the value must agree with the bench line's figure.
-- The budget knows the circuit by device name. Every device must have a role, the mirrors must share their gate and source nets, and each device must sit on the nets the budget expects, so a device list that no longer holds this circuit fails.
+- The budget knows the circuit by device name. Every device must have a role, the mirrors must share their gate and source nets, and each device must sit on the nets the budget expects, so a device list that no longer holds this circuit fails. The passives are held the same way. RZ must join o1 and nz, every Cc unit CC1, CC2 and so on nz and OUT, and CZ vn7 and VSS, and any other passive fails.
 
 ## Cross-check of the passives
 
