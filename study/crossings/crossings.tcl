@@ -36,7 +36,10 @@ namespace eval crossings {
     variable quantile 1.959964
 }
 
-source [file join $crossings::root study sizing sizing.tcl]
+# The parasitics report loads this file from within the sizing script, which must not load twice
+if {[namespace which ::sizing::read_result] eq ""} {
+    source [file join $crossings::root study sizing sizing.tcl]
+}
 
 # CONFIGURATION
 # Corners and rows of a signoff configuration and of the files it includes, in the order signoff adds

@@ -24,12 +24,6 @@ namespace eval parasitics {
     }
     variable tolerance 1.0
 
-    # Our startup row as signoff/opamp.toml holds it. The reader holds every file's row to this limit.
-    variable startup {
-        name startup about {Largest difference of a bias node after a 10 us ramp from zero against its operating point}
-        bench startup figure startup_error_mv bound max limit 1 unit mV stretch 0 own 1
-    }
-
     # Why each node of the allowance carries it
     variable reasons {
         fa {the pair's cell puts 7.1 fF between fa and fb, which swing in antiphase, and the fold row's side-by-side Metal2 tracks about as much again (finding 16)}
@@ -46,6 +40,9 @@ namespace eval parasitics {
 
 if {[namespace which ::sizing::read_result] eq ""} {
     source [file join $parasitics::root study sizing sizing.tcl]
+}
+if {[namespace which ::crossings::read_config] eq ""} {
+    source [file join $parasitics::root study crossings crossings.tcl]
 }
 if {[namespace which ::allowance::read_file] eq ""} {
     source [file join $parasitics::folder allowance.tcl]
@@ -202,22 +199,6 @@ proc parasitics::verdict {spec condition row} {
 
 proc parasitics::kind {spec} {
     return [expr {[dict exists $spec own] ? "ours" : [sizing::kind_text $spec]}]
-}
-
-proc parasitics::binding {specs} {
-    return [lmap spec $specs {
-        if {[dict get $spec stretch] || [dict get $spec bound] eq "none" || [dict exists $spec own]} continue
-        set spec
-    }]
-}
-
-proc parasitics::spec_named {specs name} {
-    foreach spec $specs {
-        if {[dict get $spec name] eq $name} {
-            return $spec
-        }
-    }
-    error "parasitics: the limits file has no row $name"
 }
 
 # Each row's value and verdict at each condition
@@ -388,7 +369,7 @@ proc parasitics::mismatch_table {limits runs} {
 
 # The part of doc/sizing_attempts.md that a line @allowance NAME@ becomes
 proc parasitics::attempt_section {limits name} {
-    set specs [concat [binding [dict get $limits specs]] [list [spec_named [dict get $limits specs] settling]]]
+    set specs [concat [crossings::binding [dict get $limits specs]] [list [crossings::spec_named [dict get $limits specs] settling]]]
     set conditions $allowance::conditions
     set results [read_design $name {ac step dcsweep} $conditions]
     set runs [dict create fast [read_mismatch $name fast [dict get $results fast ac]]]
@@ -521,7 +502,7 @@ proc parasitics::verdict_sentences {spec grades conditions} {
 }
 
 proc parasitics::design_section {specs grades conditions} {
-    set binding [binding $specs]
+    set binding [crossings::binding [lmap spec $specs {expr {[dict exists $spec own] ? [continue] : $spec}}]]
     set lines {}
     lappend lines "The chosen design is the schematic's netlist build/netlist/opamp.spice with the allowance of study/parasitics/allowance.txt. A row passes at a sign-off corner with at least 5% headroom over its limit, is marginal with less, and fails when it misses the limit. At a crossing it must meet its limit. The stretch row settling and our row startup are graded the same way." ""
     lappend lines [figures_table $specs $grades $conditions] ""
@@ -724,11 +705,15 @@ proc parasitics::document {} {
     variable allowance
     variable review_allowance
     variable sensitivity
-    variable startup
+    variable config
     variable generated
     set conditions $allowance::conditions
     set limits [sizing::read_limits [file join $root signoff opamp.limits.toml]]
-    set specs [concat [binding [dict get $limits specs]] [list [spec_named [dict get $limits specs] settling] $startup]]
+
+    # Our startup row, as the configuration holds it
+    set startup [crossings::spec_named [dict get [crossings::read_config $config] specs] startup]
+    dict set startup own 1
+    set specs [concat [crossings::binding [dict get $limits specs]] [list [crossings::spec_named [dict get $limits specs] settling] $startup]]
     set entries [allowance::read_file [file join $root $allowance]]
     set review_entries [allowance::read_file [file join $root $review_allowance]]
     set design [sizing::read_design [file join $root xschem opamp_devices.tcl]]

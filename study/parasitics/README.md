@@ -43,7 +43,7 @@ PDK_ROOT=/opt/pdk tclsh study/parasitics/report.tcl ?output folder?
 
 Each run has a name and so a folder of its own under `build/allowance`, which lets `LANES` runs (4 unless set) go at a time. A mismatch run keeps to one ngspice with `-j 1`. A row that misses makes signoff exit non-zero, and its output is kept all the same.
 
-`report.tcl` writes `doc/parasitics.md` (the output folder defaults to `doc`) and runs no simulation. It reads the limits file, both allowance files, the device list for the inner nets, and the bare schematic's ac and op runs in `study/crossings/results`, against which the sensitivity and the operating point are taken. So `study/crossings/run.sh` must have run on the same schematic, and the script checks that by the DC figures.
+`report.tcl` writes `doc/parasitics.md` (the output folder defaults to `doc`) and runs no simulation. It reads the limits file, our startup row from `study/crossings/crossings.toml` and the files it includes, both allowance files, the device list for the inner nets, and the bare schematic's ac and op runs in `study/crossings/results`, against which the sensitivity and the operating point are taken. So `study/crossings/run.sh` must have run on the same schematic, and the script checks that by the DC figures.
 
 It reads the result files with the reader and grader of `study/sizing/sizing.tcl` and fails on a missing file, a first or second line that is not the command that `run.sh` gives for that file, a line it does not read, a missing figure, and a run whose DC figures differ from the bare schematic's. A PM more than 1 deg off the review's is no failure. The note prints it as a miss, since a reproduction that does not hold is a finding.
 
