@@ -11,6 +11,8 @@ The op-amp is a two-stage Miller amplifier with a folded-cascode first stage and
 | OUT | output | drives 1 pF |
 | IBIAS | input | 5 µA reference current sunk into the block |
 
+The specification's rows are met with the reference 10 % low at the slow corners and 10 % high at the fast ones, as a reference that follows the process would be. With fast transistors at 1.08 V and 125 °C, a reference 10 % low misses the output swing row.
+
 ## Normal operation
 
 IBIAS flows down through MNC8 and the diode M8. M8's gate, net nb, sets the NMOS mirrors at L = 2 µm: the tail M5 (8 : 4 with M8), the vbp leg MB1 (half of IBIAS) and the sink MFB of the M7 reference loop. A long leg at L = 8 µm, MB2, feeds the vcp diode MPC. The top of the stack, the IBIAS node itself, is the gate of every NMOS cascode (M9C, M10C and MB1C). The vbp leg ends in the PMOS diode MPB, from which the fold sources M3 and M4 take four times its current and MP7 twice.
